@@ -1,0 +1,1 @@
+"""RF measurements for the X-band PA benches, and its behavioural model."""
