@@ -8,7 +8,8 @@
 rload out 0 50
 xdut inp inn out vcc 0 iref hi pa
 
-* the power-up run starts from zero, the others from the operating point
+* the power-up run starts from the operating point with vcc at zero, and its step is left to the error control
+* so that the undriven start-up of the bias passes quickly
 .control
 set num_threads=1
 set wr_singlescale
@@ -17,7 +18,7 @@ save v(out) v(vsource) i(vsupply) v(xdut.vbo_b) v(xdut.col_p) v(xdut.col_n)
 save v(xdut.xout.mid_ap) v(xdut.xout.mid_an) v(xdut.xout.mid_bp) v(xdut.xout.mid_bn)
 save @q.xdut.xdrv.xqcep.qnpn13g2[ic] @q.xdut.xdrv.xqcen.qnpn13g2[ic]
 if powerup > 0
-  tran 1p $&tstop 0 2p uic
+  tran 1p $&tstop
 else
   tran 1p $&tstop 0 2p
 end

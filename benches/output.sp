@@ -1,7 +1,7 @@
 output stage and balun at 9 GHz into 50 ohm, both ranges
 
 .param f0=9e9 vside=0.165 rsrc=25 lin=0.3n
-.param vco=1.30 iemit=0.157m tstart=0.2n tramp=1n
+.param vco=1.15 iemit=0.157m tstart=0.2n tramp=1n
 .param lowrange=0 tstop=32n
 .csparam f0={f0} vside={vside} rsrc={rsrc} vsupply={vdd} tstop={tstop}
 

@@ -72,8 +72,8 @@ Xr_qc vcd gnd gnd rppd w=1u l=50u b=0  $ 13k keeps the source on while the casco
 Xc_cc oc vcd cap_cmim w=45u l=45u  $ 3 pF miller
 
 * vco_a regulator
-Xr_upa vcc tapa gnd rppd w=1u l=133.45u b=0
-Xr_dna tapa ev gnd rppd w=1u l=102.45u b=0
+Xr_upa vcc tapa gnd rppd w=1u l=164.4u b=0  $ vco 1.15 V at tt, low enough that the cascodes do not saturate hard at the collector troughs
+Xr_dna tapa ev gnd rppd w=1u l=71.5u b=0
 Xm_ta ta nref gnd gnd sg13_hv_nmos w=8u l=2u ng=1 as=2.7p ad=2.7p ps=17.4u pd=17.4u  $ 20 uA tail
 Xm_ia oa tapa ta gnd sg13_hv_nmos w=20u l=1u ng=2 as=4p ad=4p ps=22u pd=22u
 Xm_ka ma vco_a ta gnd sg13_hv_nmos w=20u l=1u ng=2 as=4p ad=4p ps=22u pd=22u
@@ -89,8 +89,8 @@ Xr_qa vco_a gnd gnd rppd w=1u l=50u b=0  $ 13k keeps the source on while the cas
 Xc_ca oa vco_a cap_cmim w=45u l=45u  $ 3 pF miller
 
 * vco_b regulator
-Xr_upb vcc tapb gnd rppd w=1u l=133.45u b=0
-Xr_dnb tapb ev gnd rppd w=1u l=102.45u b=0
+Xr_upb vcc tapb gnd rppd w=1u l=164.4u b=0
+Xr_dnb tapb ev gnd rppd w=1u l=71.5u b=0
 Xm_tb tb nref gnd gnd sg13_hv_nmos w=8u l=2u ng=1 as=2.7p ad=2.7p ps=17.4u pd=17.4u  $ 20 uA tail
 Xm_ib ob tapb tb gnd sg13_hv_nmos w=20u l=1u ng=2 as=4p ad=4p ps=22u pd=22u
 Xm_kb mb vco_b tb gnd sg13_hv_nmos w=20u l=1u ng=2 as=4p ad=4p ps=22u pd=22u
@@ -107,7 +107,7 @@ Xc_cb ob vco_b cap_cmim w=45u l=45u  $ 3 pF miller
 
 * operating point start
 * the kit's self-heating HBTs make Newton start badly at -40 C, so the main nets get a start.
-.nodeset v(iref)=1.1 v(nref)=0.7 v(xa)=1.6 v(xd)=1.3 v(vbd)=1.0 v(vbo_a)=0.8 v(vcd)=1.5 v(vco_a)=1.3 v(vco_b)=1.3
+.nodeset v(iref)=1.1 v(nref)=0.7 v(xa)=1.6 v(xd)=1.3 v(vbd)=1.0 v(vbo_a)=0.8 v(vcd)=1.5 v(vco_a)=1.15 v(vco_b)=1.15
 
 * wire loads
 Xw_iref iref gnd cparasitic c=20f

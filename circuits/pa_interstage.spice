@@ -5,10 +5,10 @@ Xlfp inp tap gnd coil l=0.88n q=15  $ shunt arm of the step-up to the driver
 Xlfn inn tap gnd coil l=0.88n q=15
 
 * centre tap decap and feed
-* 1 ohm keeps this tap apart from the balun's, whose shared node closed a common-mode loop near 16 GHz
+* 3 ohm keeps this tap apart from the balun's, whose shared node closed a common-mode loop near 16 to 18 GHz
 Xcdec tap tapret gnd cap_rfcmim w=50u l=50u wfeed=10u  $ 3.8 pF
 Lret tapret gnd 30p  $ ground return estimate
-Xrfeed vcc tap gnd rppd w=200u l=0.5u b=0  $ 1 ohm, 21 mV at the driver current
+Xrfeed vcc tap gnd rppd w=67u l=0.5u b=0  $ 3 ohm, 63 mV at the driver current
 
 * series coupling
 Xccp inp outp cap_cmim w=18.4u l=18.4u  $ 0.51 pF, series arm of the step-up

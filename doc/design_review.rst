@@ -75,7 +75,8 @@ and the run or test that covers it now. Runs are rows of ``signoff/pa.toml`` unl
        and rail coupling between stages never show.
      - high
      - Every bench feeds vcc through 0.3 nH and 0.2 ohm, and the kicks act on the macro side of that feed.
-       The ports table states the feed that the macro tolerates.
+       The ports table states the feed that the macro tolerates. The first kick run found a common-mode loop
+       through the shared centre taps, which a 3 ohm feed to the inter-stage tap now breaks.
      - ``kick_hi``, ``kick_lo``, the sp and lsig benches
    * - 11
      - Once pa_output is drawn and extracted, its cascode base decaps return to gnd with no inductance, so the

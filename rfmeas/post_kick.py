@@ -1,12 +1,11 @@
 """Ring-down after each kick: how far the swing of any watched net falls between two windows."""
 
 import argparse
-import os
-import pathlib
 import sys
 
 import numpy
 
+from . import post
 from .transient import RecordError
 from .wrdata import TableError, column, read_table
 
@@ -58,16 +57,14 @@ def main():
     parser.add_argument("--span", type=float, default=1.0, help="window length in ns")
     options = parser.parse_args()
     kicks = [float(word) * 1e-9 for word in options.kicks.split(",")]
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        decay, net, kick = worst(read_table(folder / options.table), kicks, options.early * 1e-9, options.late * 1e-9, options.span * 1e-9)
+
+    def action(folder):
+        table = read_table(folder / options.table)
+        decay, net, kick = worst(table, kicks, options.early * 1e-9, options.late * 1e-9, options.span * 1e-9)
         print(f"decay_db = {decay:.2f}")
         print(f"slowest ring-down: {net} after the kick at {kick * 1e9:.1f} ns")
-    except (TableError, RecordError) as error:
-        print(f"post_kick: {error}", file=sys.stderr)
-        return 1
-    return 0
 
+    return post.run("post_kick", action, (TableError, RecordError))
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -5,13 +5,11 @@ HBT group, the driver collector currents ic_drv_* and, in the low range, v(xdut.
 """
 
 import argparse
-import os
-import pathlib
 import sys
 
 import numpy
 
-from . import transient
+from . import post, transient
 from .wrdata import TableError, column, read_table
 
 
@@ -31,7 +29,8 @@ def report(table, options):
     time = numpy.real(column(table, "time"))
     output = numpy.real(column(table, "v(out)"))
     supply_power = numpy.real(column(table, "v(vsource)")) * -numpy.real(column(table, "i(vsupply)"))
-    output_w, dc_w = transient.settled(time, output, supply_power, 1.0, options.frequency, options.lag, load=options.load)
+    output_w, dc_w = transient.figures(time, output, supply_power, 1.0, options.frequency, load=options.load)
+    drifts = transient.drifts_db(time, output, supply_power, 1.0, options.frequency, options.lag, load=options.load)
     input_w = transient.available_w(options.drive_dbm)
     stress = {name: numpy.real(values) for name, values in table.items() if name.startswith("vce_")}
     vce_peak, worst = transient.peak(stress)
@@ -50,6 +49,11 @@ def report(table, options):
         print(f"icc_lo_ma = {transient.mean(time, -numpy.real(column(table, 'i(vsupply)')), start, stop) * 1e3:.2f}")
         print(f"vbo_b_lo_v = {transient.mean(time, numpy.real(column(table, 'v(xdut.vbo_b)')), start, stop):.4f}")
 
+    # the figures stay in the log of an unsettled run, which still fails
+    print(f"pout_drift_db = {drifts[0]:.4f}")
+    print(f"pdc_drift_db = {drifts[1]:.4f}")
+    transient.check_settled(drifts, options.lag)
+
 
 def driver(table, time, start, stop):
     drivers = [name for name in table if name.startswith("ic_drv_")]
@@ -63,13 +67,8 @@ def driver(table, time, start, stop):
 
 def main():
     options = arguments()
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        report(read_table(folder / options.table), options)
-    except (TableError, transient.RecordError, transient.Unsettled) as error:
-        print(f"post_lsig: {error}", file=sys.stderr)
-        return 1
-    return 0
+    errors = (TableError, transient.RecordError, transient.Unsettled)
+    return post.run("post_lsig", lambda folder: report(read_table(folder / options.table), options), errors)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,8 @@
 """Figures of an sp bench: mixed-mode gain, input match, band edges and stability."""
 
-import os
-import pathlib
 import sys
 
-from . import sparams
+from . import post, sparams
 from .wrdata import TableError, read_table
 
 BAND = (6e9, 12e9)
@@ -34,13 +32,7 @@ def report(folder):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        report(folder)
-    except (TableError, ValueError) as error:
-        print(f"post_sp: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post.run("post_sp", report, (TableError, ValueError))
 
 
 if __name__ == "__main__":

@@ -80,14 +80,23 @@ def figures(time, output, supply_current, supply_volts, frequency, cycles=10, st
     return output_w, dc_w
 
 
-def settled(time, output, supply_current, supply_volts, frequency, lag, tolerance_db=0.05, cycles=10, load=50.0):
-    """Figures of the last cycles, after checking both powers against the cycles that end lag seconds earlier."""
+def drifts_db(time, output, supply_current, supply_volts, frequency, lag, cycles=10, load=50.0):
+    """Change of output power and DC power, in dB, from the cycles that end lag seconds earlier to the last ones."""
     late = figures(time, output, supply_current, supply_volts, frequency, cycles, None, load)
     early = figures(time, output, supply_current, supply_volts, frequency, cycles, time[-1] - lag, load)
     for name, now, before in zip(("output power", "DC power"), late, early):
         if now <= 0 or before <= 0:
             raise Unsettled(f"{name} is not positive")
-        drift = 10 * numpy.log10(now / before)
+    return tuple(float(10 * numpy.log10(now / before)) for now, before in zip(late, early))
+
+
+def check_settled(drifts, lag, tolerance_db=0.05):
+    for name, drift in zip(("output power", "DC power"), drifts):
         if abs(drift) > tolerance_db:
             raise Unsettled(f"{name} moved {drift:+.3f} dB in the last {lag * 1e9:.1f} ns")
-    return late
+
+
+def settled(time, output, supply_current, supply_volts, frequency, lag, tolerance_db=0.05, cycles=10, load=50.0):
+    """Figures of the last cycles, after checking both powers against the cycles that end lag seconds earlier."""
+    check_settled(drifts_db(time, output, supply_current, supply_volts, frequency, lag, cycles, load), lag, tolerance_db)
+    return figures(time, output, supply_current, supply_volts, frequency, cycles, None, load)

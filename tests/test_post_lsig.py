@@ -65,3 +65,13 @@ def test_power_up_run_skips_the_driver_ratio(capsys):
     printed = figures(capsys.readouterr().out)
     assert "drv_mean_ratio" not in printed
     assert printed["pout_dbm"] == pytest.approx(10 * numpy.log10(1.5 ** 2 / 100 / 1e-3), abs=0.01)
+
+
+def test_unsettled_record_prints_its_figures_and_fails(capsys):
+    table = record()
+    table["v(out)"] = table["v(out)"] * (1 + 0.03 * table["time"] / 31e-9)
+    with pytest.raises(transient.Unsettled):
+        post_lsig.report(table, options())
+    printed = figures(capsys.readouterr().out)
+    assert printed["pout_drift_db"] > 0.05
+    assert "pout_dbm" in printed

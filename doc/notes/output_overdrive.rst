@@ -17,5 +17,6 @@ small-signal gain stays near 24 dB. The same run then settled near 17.5 dBm and 
 of 2.6 V.
 
 The limit acts only once the coupling caps have charged through the ballast, a time constant of about 12 ns.
-Until then the drive meets the full small-signal gain, and the collectors overshoot during the first 2 ns of a
-5 ns envelope ramp. That overshoot sets vce_peak_hi, which stays open.
+Until then the drive meets the full small-signal gain. With a 5 ns envelope ramp the collectors overshot to a
+peak Vce of 4.1 V at tt in the first few ns. The lsig and powerup benches now ramp the envelope over 15 ns, which
+kept the peak at 3.4 V at tt. A faster envelope in the system is a hazard for the cascodes.

@@ -11,5 +11,8 @@ The inter-stage network's centre tap and the balun's centre tap sat on one vcc n
 output collectors reached the driver collectors through that node, and the inter-stage network carried it on
 to the output stage bases, which closed a loop with gain.
 
-The inter-stage centre tap now has its own node, fed from vcc through 1 ohm of rppd and held by its own decap.
-In the same scratch copy this alone stopped the growth. The kick rows cover it at every corner.
+The inter-stage centre tap now has its own node, fed from vcc through rppd and held by its own decap. In the
+same scratch copy 1 ohm alone stopped the growth at tt. At ff_cold the same loop came back as mu_cm_min = -1.9
+at 17.5 GHz in sp_hi (``signoff sim signoff/pa.toml sp_hi --corner ff_cold``), and the supply feed was part of it,
+since the dip vanished with the 0.3 nH feed removed. With 3 ohm mu_cm_min is 1.03 or more at every corner. The
+driver's 21 mA drops 63 mV across it. The kick rows and mu_cm rows cover it at every corner.

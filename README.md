@@ -53,6 +53,18 @@ IHP SG13G2 kit under $PDK_ROOT. scikit-rf, numpy and pytest are installed into b
 Every bench feeds vcc through 0.3 nH in series with 0.2 ohm, so the decoupling inside the macro is what holds the
 centre taps and the bias at RF.
 
+## Operation
+
+In the high range both output segments are biased, about 1.5 mA per Nx=10 device. In the low range the bias
+block cuts segment B's reference current at its source, and the output is about 2.5 to 3 dB lower at the +5 dBm
+drive. The output stage bases are fed through 18k of ballast per device, and the base current rectified under
+drive pulls the stage toward class C, which limits its current at the +5 dBm drive. That limit settles with a
+time constant of about 12 ns, so the drive envelope must rise over about 15 ns or more. A faster envelope
+overshoots the collector voltage, and the benches ramp the drive over 15 ns.
+
+What is not built or not met yet stands in signoff/pending: the behavioural model, the drawn output stage and bias
+block, the planted faults, and every row that the last run missed, each with its reason.
+
 ## Layout of the project
 
 | Folder | Contents |
