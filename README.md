@@ -56,7 +56,7 @@ centre taps and the bias at RF.
 ## Operation
 
 In the high range both output segments are biased, about 1.5 mA per Nx=10 device. In the low range the bias
-block cuts segment B's reference current at its source, and the output is about 2.5 to 3 dB lower at the +5 dBm
+block cuts segment B's reference current at its source, and the output is about 2.5 dB lower at the +5 dBm
 drive. The output stage bases are fed through 18k of ballast per device, and the base current rectified under
 drive pulls the stage toward class C, which limits its current at the +5 dBm drive. That limit settles with a
 time constant of about 12 ns, so the drive envelope must rise over about 15 ns or more. A faster envelope
