@@ -1,4 +1,8 @@
-"""Copies the specification table of a sign-off run into README.md and the datasheet, between their markers."""
+"""Copies the specification table of a sign-off run into README.md and the datasheet, between their markers.
+
+A second table gives the driven benches' figures at each corner from the posts' logs, settled or not, because the
+specification table leaves out every figure of a row that has a failed run.
+"""
 
 import pathlib
 import sys
@@ -18,18 +22,46 @@ def splice(text, start, stop, body):
 
 
 def rst_table(markdown):
-    rows = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in markdown.splitlines() if line.startswith("|")]
-    rows = [row for row in rows if not set("".join(row)) <= set("-: ")]
-    lines = ["", ".. list-table::", "   :header-rows: 1", ""]
-    for row in rows:
-        lines.append("   * - " + row[0])
-        lines.extend("     - " + cell for cell in row[1:])
-    return "\n".join(lines) + "\n"
+    """Each Markdown table as a list-table, and the paragraphs between them as they are."""
+    out = []
+    for block in markdown.split("\n\n"):
+        if not block.startswith("|"):
+            out.append("\n" + block.strip() + "\n")
+            continue
+        rows = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in block.splitlines() if line.startswith("|")]
+        rows = [row for row in rows if not set("".join(row)) <= set("-: ")]
+        lines = ["", ".. list-table::", "   :header-rows: 1", ""]
+        for row in rows:
+            lines.append("   * - " + row[0])
+            lines.extend("     - " + cell for cell in row[1:])
+        out.append("\n".join(lines) + "\n")
+    return "\n".join(out)
+
+
+DRIVEN = ("lsig_hi", "lsig_lo", "powerup")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+COLUMNS = ("pout_dbm", "pae_pct", "pdc_mw", "vce_peak_v")
+
+
+def driven_table(spec_folder):
+    lines = ["| Bench | Corner | Pout (dBm) | PAE (%) | Pdc (mW) | Peak Vce (V) | Settled |", "|---|---|---|---|---|---|---|"]
+    for bench in DRIVEN:
+        for corner in CORNERS:
+            log = spec_folder / bench / corner / "post.log"
+            if not log.is_file():
+                lines.append(f"| {bench} | {corner} | | | | | no run |")
+                continue
+            text = log.read_text()
+            values = dict(line.split(" = ", 1) for line in text.splitlines() if " = " in line)
+            cells = " | ".join(values.get(name, "").strip() for name in COLUMNS)
+            lines.append(f"| {bench} | {corner} | {cells} | {'no' if 'moved' in text else 'yes'} |")
+    return "\n".join(lines)
 
 
 def main():
     table_path, command = pathlib.Path(sys.argv[1]), sys.argv[2]
-    table = table_path.read_text().strip()
+    driven = driven_table(table_path.parent)
+    table = table_path.read_text().strip() + "\n\nDriven benches at each corner, from the posts of the same run:\n\n" + driven
     note = f"From `{command}`, schematic netlists of every block, at the corners that each row names."
     readme = pathlib.Path("README.md")
     readme.write_text(splice(readme.read_text(), START, STOP, f"{note}\n\n{table}"))

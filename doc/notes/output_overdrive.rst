@@ -18,5 +18,7 @@ of 2.6 V.
 
 The limit acts only once the coupling caps have charged through the ballast, a time constant of about 12 ns.
 Until then the drive meets the full small-signal gain. With a 5 ns envelope ramp the collectors overshot to a
-peak Vce of 4.1 V at tt in the first few ns. The lsig and powerup benches now ramp the envelope over 15 ns, which
-kept the peak at 3.4 V at tt. A faster envelope in the system is a hazard for the cascodes.
+peak Vce of 4.1 V at tt in the first few ns. The lsig and powerup benches now ramp the envelope over 15 ns. With that ramp and the
+later changes the peak at tt is 2.86 V (``signoff run signoff/pa.toml``, lsig_hi at tt, schematic). At ff_cold
+the collectors still overshoot to 5.5 V during the ramp, so a faster envelope, or the fast corner, remains a
+hazard for the cascodes.
