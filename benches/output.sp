@@ -1,198 +1,223 @@
-output stage and balun at 9 GHz into 50 ohm, both ranges
+output stage on its bias, driven through the inter-stage network, burst start at 9 GHz
 
-.param f0=9e9 vside=0.165 rsrc=25 lin=0.3n
-.param vco=1.15 iemit=0.157m tstart=0.2n tramp=1n
-.param lowrange=0 tstop=32n
-.csparam f0={f0} vside={vside} rsrc={rsrc} vsupply={vdd} tstop={tstop}
+* idrive is the fundamental of each driver collector current at 27 C, in antiphase, and it scales with
+* absolute temperature as a ptat tail would. a fully switched pair with tail current itail gives
+* idrive = 2/pi itail. 3.3 mA sits inside the drive window at 9 GHz at every corner.
+.param f0=9e9 idrive=3.3m ptat=1 idc=8m cdrv=45f lsupply=0.3n hisel=1 tstop=25n
+.csparam f0={f0} idrive={idrive} idc={idc} tstop={tstop} lsupply={lsupply} vsupply={vdd}
 
-* supply through the feed impedance
-vsup sup 0 {vdd}
-lfeed sup feed 0.3n
+.include ../circuits/passives.spice
+.include ../circuits/pa_bias.spice
+.include ../circuits/pa_interstage.spice
+.include ../circuits/pa_output.spice
+.include ../circuits/pa_balun.spice
+
+* supply through the feed
+vsup supply 0 {vdd}
+lfeed supply feed {lsupply}
 rfeed feed vcc 0.2
 
-* output base bias, a replica near 0.15 mA an emitter
-irep 0 rep {iemit}
-xqrep rep repb 0 0 npn13G2 Nx=1
-xrrep rep repb 0 rhigh w=1u l=121.6u b=0
-evbo_a vbo_a_src 0 rep 0 1
-rvbo_a vbo_a_src vbo_a 2
-evbo_b vbo_b_src 0 rep 0 {1-lowrange}
-rvbo_b vbo_b_src vbo_b 2
+* reference sink and range pin
+isink iref 0 {iref}
+rsink iref 0 1meg
+csink iref 0 0.2p
+vrange range 0 {hisel*vdd}
+rrange range hi 10k
 
-* cascode base references
-vvco_a vco_a_src 0 {vco}
-rvco_a vco_a_src vco_a 2
-vvco_b vco_b_src 0 {vco}
-rvco_b vco_b_src vco_b 2
+* driver stand-in, present from the first cycle
+bdrvp drv_p 0 i = {idc} + {idrive}*(1+{ptat}*(temper-27)/300.15)*sin(2*pi*{f0}*time)
+bdrvn drv_n 0 i = {idc} - {idrive}*(1+{ptat}*(temper-27)/300.15)*sin(2*pi*{f0}*time)
+cdrvp drv_p 0 {cdrv}
+cdrvn drv_n 0 {cdrv}
 
-* inter-stage stand-in, a source with series resistance and a shunt coil per side
-* the coil resonates the coupled base capacitance near 9 GHz
-bsrcp srcp 0 v = {vside}*sin(2*pi*{f0}*time)*min(max((time-{tstart})/{tramp}, 0), 1)
-bsrcn srcn 0 v = -{vside}*sin(2*pi*{f0}*time)*min(max((time-{tstart})/{tramp}, 0), 1)
-rsrcp srcp inp {rsrc}
-rsrcn srcn inn {rsrc}
-xlinp inp 0 0 coil l={lin} q=15
-xlinn inn 0 0 coil l={lin} q=15
-vinp inp basefeedp 0
-vinn inn basefeedn 0
-
-* blocks under test
-xout basefeedp basefeedn colp coln vbo_a vbo_b vco_a vco_b 0 pa_output
-xbal colp coln out vcc 0 pa_balun
+* blocks, with the decap return strap of the top level
+xbias vcc 0 iref hi vbd vtd vcd vbo_a vbo_b vco pa_bias
+xis drv_p drv_n is_p is_n vcc 0 pa_interstage
+xout is_p is_n col_p col_n vbo_a vbo_b vco 0 dret pa_output
+ldret dret 0 20p
+xbal col_p col_n out vcc 0 pa_balun
 rload out 0 50
 
-* balun alone, differential current drive for the impedance and passive efficiency
-iacp 0 acp dc 0 ac 0.5
-iacn 0 acn dc 0 ac -0.5
-xbalac acp acn acout acvcc 0 pa_balun
-rloadac acout 0 50
-lfeedac acvcc acfeed 0.3n
-rfeedac acfeed 0 0.2
+* probes for the small-signal runs, idle in the transient
+icmp 0 col_p dc 0 ac 0
+icmn 0 col_n dc 0 ac 0
+ivcc 0 vcc dc 0 ac 0
+itap 0 xbal.tap dc 0 ac 0
 
 .control
 set num_threads=1
 let period = 1/f0
 
-* balun alone
-ac lin 3 6e9 12e9
-let vd = v(acp)-v(acn)
-let zd = vd/0.5
-let zr = real(zd)
-let zi = imag(zd)
-let eta = 100*(mag(v(acout))^2/100)/(0.5*real(vd*0.5))
-let zr6 = zr[0]
-let zi6 = zi[0]
-let zr9 = zr[1]
-let zi9 = zi[1]
-let zr12 = zr[2]
-let zi12 = zi[2]
-let eta9 = eta[1]
-echo "zbal_re_6g_ohm = $&zr6"
-echo "zbal_im_6g_ohm = $&zi6"
-echo "zbal_re_9g_ohm = $&zr9"
-echo "zbal_im_9g_ohm = $&zi9"
-echo "zbal_re_12g_ohm = $&zr12"
-echo "zbal_im_12g_ohm = $&zi12"
-echo "balun_eff_9g_pct = $&eta9"
-
-* common-mode impedance per collector at the second harmonic
-alter iacn ac=0.5
-ac lin 1 18e9 18e9
-let zcm18 = mag(v(acp))/0.5
-echo "balun_zcm_18g_ohm = $&zcm18"
-
-* quiescent point
+* undriven operating point
 op
-let icc_q = -1e3*i(vsup)
-let vbo_q = v(vbo_a)
-echo "icc_quiescent_ma = $&icc_q"
-echo "vbo_v = $&vbo_q"
+let vco_idle = v(vco)
+set vco_idle = "$&vco_idle"
+let icb_idle = 1e3*(@q.xout.xcb_ap.qnpn13g2[ib]+@q.xout.xcb_an.qnpn13g2[ib]+@q.xout.xcb_bp.qnpn13g2[ib]+@q.xout.xcb_bn.qnpn13g2[ib])
+let ishunt_idle = 1e3*@q.xbias.xoutput.xq_vs.qnpn13g2[ic]
+echo "vco_idle_v = $&vco_idle"
+let vbo_a_idle = v(vbo_a)
+let vbo_b_idle = v(vbo_b)
+echo "vbo_a_idle_v = $&vbo_a_idle"
+echo "vbo_b_idle_v = $&vbo_b_idle"
+echo "cascode_base_idle_ma = $&icb_idle"
+echo "vco_shunt_idle_ma = $&ishunt_idle"
 
-* power available from the stand-in
-let pav = 10*log10(vside^2/(4*rsrc)/1e-3)
-echo "pav_drive_dbm = $&pav"
-
-* driven runs, high range then low range
-foreach lowr 0 1
-  set range = hi
-  if $lowr = 1
-    set range = lo
-    alterparam lowrange=1
-    reset
-  end
-  save v(out) v(colp) v(coln) v(inp) v(inn) v(xout.base_ap) i(vsup) i(vinp) i(vinn)
-  save i(vvco_a) i(vvco_b) i(evbo_a) i(evbo_b)
-  save v(xout.mid_ap) v(xout.mid_an) v(xout.mid_bp) v(xout.mid_bn)
-  save @q.xout.xcb_ap.qnpn13g2[ic] @q.xout.xcb_an.qnpn13g2[ic] @q.xout.xcb_bp.qnpn13g2[ic] @q.xout.xcb_bn.qnpn13g2[ic]
-  tran 1p $&tstop 0 2p
-  rusage trantime
-
-  * fundamentals over the last 10 cycles, and over 10 cycles 16 ns earlier for settling
-  let tend = tstop
-  let tfrom = tend-10*period
-  let tearly = tfrom-16n
-  let tearly_end = tearly+10*period
-  let cosine = cos(2*pi*f0*time)
-  let sine = sin(2*pi*f0*time)
-  let vdiff_in = v(inp)-v(inn)
-  let idiff_in = 0.5*(i(vinp)-i(vinn))
-  let vdiff_col = v(colp)-v(coln)
-  let icol_p = @q.xout.xcb_ap.qnpn13g2[ic]+@q.xout.xcb_bp.qnpn13g2[ic]
-  let icol_n = @q.xout.xcb_an.qnpn13g2[ic]+@q.xout.xcb_bn.qnpn13g2[ic]
-  let idiff_col = 0.5*(icol_n-icol_p)
-  foreach wave out xout.base_ap vdiff_in idiff_in vdiff_col idiff_col
-    let product = $wave*cosine
-    meas tran real_part integ product from=$&tfrom to=$&tend
-    let product = $wave*sine
-    meas tran imag_part integ product from=$&tfrom to=$&tend
-    let harm_{$wave}_re = real_part*2/(10*period)
-    let harm_{$wave}_im = -imag_part*2/(10*period)
-  end
-  let product = v(out)*cosine
-  meas tran real_part integ product from=$&tearly to=$&tearly_end
-  let product = v(out)*sine
-  meas tran imag_part integ product from=$&tearly to=$&tearly_end
-  let amp_early = sqrt(real_part^2+imag_part^2)*2/(10*period)
-  let pout = 10*log10((harm_out_re^2+harm_out_im^2)/100/1e-3)
-  let pout_early = 10*log10(amp_early^2/100/1e-3)
-  let vbase = sqrt(harm_xout.base_ap_re^2+harm_xout.base_ap_im^2)
-  let vin = harm_vdiff_in_re+j(harm_vdiff_in_im)
-  let iin = harm_idiff_in_re+j(harm_idiff_in_im)
-  let pin = 10*log10(0.5*real(vin*conj(iin))/1e-3)
-  let zin = vin/iin
-  let zin_re = real(zin)
-  let zin_im = imag(zin)
-  let zcol = (harm_vdiff_col_re+j(harm_vdiff_col_im))/(harm_idiff_col_re+j(harm_idiff_col_im))
-  let zcol_re = real(zcol)
-  let zcol_im = imag(zcol)
-
-  * supply and bias currents over the same cycles
-  let isup = -1e3*i(vsup)
-  let ivco_a = -1e3*i(vvco_a)
-  let ivco_b = -1e3*i(vvco_b)
-  let ivbo_a = -1e3*i(evbo_a)
-  let ivbo_b = -1e3*i(evbo_b)
-  foreach current isup ivco_a ivco_b ivbo_a ivbo_b
-    meas tran mean_{$current} avg $current from=$&tfrom to=$&tend
-  end
-  let pdc = vsupply*mean_isup
-  let eff = 100*1e3*(harm_out_re^2+harm_out_im^2)/100/pdc
-
-  * peak vce over the whole run
-  let vce_ce_ap = vecmax(v(xout.mid_ap))
-  let vce_ce_an = vecmax(v(xout.mid_an))
-  let vce_ce_bp = vecmax(v(xout.mid_bp))
-  let vce_ce_bn = vecmax(v(xout.mid_bn))
-  let vce_cb_ap = vecmax(v(colp)-v(xout.mid_ap))
-  let vce_cb_an = vecmax(v(coln)-v(xout.mid_an))
-  let vce_cb_bp = vecmax(v(colp)-v(xout.mid_bp))
-  let vce_cb_bn = vecmax(v(coln)-v(xout.mid_bn))
-  let vce_peak = vce_cb_ap
-  foreach group vce_cb_an vce_cb_bp vce_cb_bn vce_ce_ap vce_ce_an vce_ce_bp vce_ce_bn
-    if $group > vce_peak
-      let vce_peak = $group
-    end
-  end
-
-  echo "pout_{$range}_dbm = $&pout"
-  echo "pout_early_{$range}_dbm = $&pout_early"
-  echo "pdc_{$range}_mw = $&pdc"
-  echo "eff_collector_{$range}_pct = $&eff"
-  echo "zcol_re_{$range}_ohm = $&zcol_re"
-  echo "zcol_im_{$range}_ohm = $&zcol_im"
-  echo "vbase_{$range}_v = $&vbase"
-  echo "pin_stage_{$range}_dbm = $&pin"
-  echo "zin_re_{$range}_ohm = $&zin_re"
-  echo "zin_im_{$range}_ohm = $&zin_im"
-  foreach current ivco_a ivco_b ivbo_a ivbo_b
-    let value = mean_{$current}
-    echo "{$current}_{$range}_ma = $&value"
-  end
-  foreach group vce_ce_ap vce_ce_an vce_ce_bp vce_ce_bn vce_cb_ap vce_cb_an vce_cb_bp vce_cb_bn
-    let value = {$group}
-    echo "{$group}_{$range}_v = $&value"
-  end
-  echo "vce_peak_{$range}_v = $&vce_peak"
+* collector common-mode impedance per side, worst from 12 to 24 GHz, at four feeds
+alter icmp ac=1
+alter icmn ac=1
+foreach feed_ph 0 100 300 500
+  let feed_value = $feed_ph*1e-12+1e-18
+  alter lfeed=$&feed_value
+  ac lin 121 12e9 24e9
+  let zcm_max = vecmax(mag(v(col_p)))
+  echo "zcm_max_{$feed_ph}ph_ohm = $&zcm_max"
 end
+alter icmp ac=0
+alter icmn ac=0
+
+* lowest resonance of the on-chip decoupling with the 0.5 nH feed, seen at vcc and at the balun tap,
+* and its q from the phase slope where the impedance turns from inductive to capacitive. 0 means
+* that it never turns below 20 GHz.
+alter lfeed=0.5n
+alter ivcc ac=1
+ac lin 2000 0.1e9 20e9
+let phase = cph(v(vcc))
+let zmag = mag(v(vcc))
+alter ivcc ac=0
+alter itap ac=1
+ac lin 2000 0.1e9 20e9
+let phase = cph(v(xbal.tap))
+let zmag = mag(v(xbal.tap))
+alter itap ac=0
+set where = vcc
+foreach plotname ac5 ac6
+  setplot $plotname
+  let fres = 0
+  let qres = 0
+  let k = 1
+  while k < length(phase)
+    if phase[k-1] > 0
+      if phase[k] <= 0
+        let fres = real(frequency[k])/1e9
+        let qres = real(frequency[k])/2*abs((phase[k]-phase[k-1])/real(frequency[k]-frequency[k-1]))
+        break
+      end
+    end
+    let k = k+1
+  end
+  let zpeak = vecmax(zmag)
+  echo "supply_resonance_ghz_$where = $&fres"
+  echo "supply_resonance_q_$where = $&qres"
+  echo "supply_peak_ohm_$where = $&zpeak"
+  set where = tap
+end
+let feed_setting = lsupply
+alter lfeed=$&feed_setting
+
+* driven run from the operating point, drive present from the first cycle
+save v(out) v(col_p) v(col_n) v(vco) v(vbo_a) v(vbo_b) i(vsup) v(xout.base_ap)
+save v(xout.mid_ap) v(xout.mid_an) v(xout.mid_bp) v(xout.mid_bn)
+save v(xout.cbase_ap) v(xout.cbase_an) v(xout.cbase_bp) v(xout.cbase_bn)
+save @q.xout.xcb_ap.qnpn13g2[ib] @q.xout.xcb_an.qnpn13g2[ib] @q.xout.xcb_bp.qnpn13g2[ib] @q.xout.xcb_bn.qnpn13g2[ib]
+save @q.xbias.xoutput.xq_vs.qnpn13g2[ic]
+tran 1p $&tstop 0 2p
+rusage trantime
+
+* fundamentals over the last 10 cycles, and over 10 cycles 16.5 ns earlier for settling
+let tend = tstop
+let tfrom = tend-10*period
+let tearly_end = tend-16.5n
+let tearly = tearly_end-10*period
+let cosine = cos(2*pi*f0*time)
+let sine = sin(2*pi*f0*time)
+let col_cm = (v(col_p)+v(col_n))/2
+let col_dm = (v(col_p)-v(col_n))/2
+let base_ac = v(xout.base_ap)
+foreach wave out col_cm col_dm base_ac
+  let product = $wave*cosine
+  meas tran real_part integ product from=$&tfrom to=$&tend
+  let product = $wave*sine
+  meas tran imag_part integ product from=$&tfrom to=$&tend
+  let amp_{$wave} = sqrt(real_part^2+imag_part^2)*2/(10*period)
+end
+let product = v(out)*cosine
+meas tran real_part integ product from=$&tearly to=$&tearly_end
+let product = v(out)*sine
+meas tran imag_part integ product from=$&tearly to=$&tearly_end
+let amp_early = sqrt(real_part^2+imag_part^2)*2/(10*period)
+let pout = 10*log10(amp_out^2/100/1e-3)
+let pout_drift = pout-10*log10(amp_early^2/100/1e-3)
+let cm_ratio = 100*amp_col_cm/amp_col_dm
+
+* supply power of the output stage and its bias, the stand-in's quiescent current taken off
+let isup = -i(vsup)
+meas tran mean_isup avg isup from=$&tfrom to=$&tend
+meas tran early_isup avg isup from=$&tearly to=$&tearly_end
+let pdc = 1e3*vsupply*(mean_isup-2*idc)
+let pdc_drift = 100*(mean_isup-early_isup)/(mean_isup-2*idc)
+
+* cascode base current and the vco shunt under drive
+let icb = 1e3*(@q.xout.xcb_ap.qnpn13g2[ib]+@q.xout.xcb_an.qnpn13g2[ib]+@q.xout.xcb_bp.qnpn13g2[ib]+@q.xout.xcb_bn.qnpn13g2[ib])
+let ishunt = 1e3*@q.xbias.xoutput.xq_vs.qnpn13g2[ic]
+meas tran icb_driven avg icb from=$&tfrom to=$&tend
+meas tran ishunt_driven avg ishunt from=$&tfrom to=$&tend
+
+* vco under drive, 5-cycle means over the whole run against the undriven level
+let vco_idle = $vco_idle
+let vco_worst = 0
+let tstart = 0
+while tstart < tend-5*period
+  let tstop_window = tstart+5*period
+  meas tran vco_mean avg v(vco) from=$&tstart to=$&tstop_window
+  if abs(vco_mean-vco_idle) > abs(vco_worst)
+    let vco_worst = vco_mean-vco_idle
+  end
+  let tstart = tstop_window
+end
+meas tran vco_end avg v(vco) from=$&tfrom to=$&tend
+let vco_shift = 1e3*(vco_end-vco_idle)
+let vco_worst = 1e3*vco_worst
+
+* peak stress over the whole run
+let vce_ce_ap = vecmax(v(xout.mid_ap))
+let vce_ce_an = vecmax(v(xout.mid_an))
+let vce_ce_bp = vecmax(v(xout.mid_bp))
+let vce_ce_bn = vecmax(v(xout.mid_bn))
+let vce_cb_ap = vecmax(v(col_p)-v(xout.mid_ap))
+let vce_cb_an = vecmax(v(col_n)-v(xout.mid_an))
+let vce_cb_bp = vecmax(v(col_p)-v(xout.mid_bp))
+let vce_cb_bn = vecmax(v(col_n)-v(xout.mid_bn))
+let vce_peak = vce_cb_ap
+foreach group vce_cb_an vce_cb_bp vce_cb_bn vce_ce_ap vce_ce_an vce_ce_bp vce_ce_bn
+  if $group > vce_peak
+    let vce_peak = $group
+  end
+end
+let vcb_peak = vecmax(v(col_p)-v(xout.cbase_ap))
+let vcb_an = vecmax(v(col_n)-v(xout.cbase_an))
+let vcb_bp = vecmax(v(col_p)-v(xout.cbase_bp))
+let vcb_bn = vecmax(v(col_n)-v(xout.cbase_bn))
+foreach group vcb_an vcb_bp vcb_bn
+  if $group > vcb_peak
+    let vcb_peak = $group
+  end
+end
+
+echo "pout_dbm = $&pout"
+echo "pout_drift_db = $&pout_drift"
+echo "pdc_mw = $&pdc"
+echo "pdc_drift_pct = $&pdc_drift"
+echo "vbase_peak_v = $&amp_base_ac"
+echo "cm_over_dm_pct = $&cm_ratio"
+echo "vco_shift_mv = $&vco_shift"
+echo "vco_worst_mv = $&vco_worst"
+echo "cascode_base_driven_ma = $&icb_driven"
+echo "vco_shunt_driven_ma = $&ishunt_driven"
+echo "vcb_peak_v = $&vcb_peak"
+foreach group vce_ce_ap vce_ce_an vce_ce_bp vce_ce_bn vce_cb_ap vce_cb_an vce_cb_bp vce_cb_bn
+  let value = {$group}
+  echo "{$group}_v = $&value"
+end
+echo "vce_peak_v = $&vce_peak"
 .endc
 .end

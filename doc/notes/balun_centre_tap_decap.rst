@@ -18,3 +18,6 @@ and 9 to 23 ohm from 12 to 21 GHz, so the second harmonic of the upper band
 edge is still poorly terminated. With the same drive the second harmonic fell to
 0.22 V, the stage gave 17.0 dBm for 150 mW, and the peak Vce fell from 3.08 V to
 2.55 V.
+
+The tap has since been rebuilt around two series resonances behind a feed coil (see Second-harmonic
+termination of the balun).

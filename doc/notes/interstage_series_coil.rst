@@ -14,6 +14,6 @@ was free to size it drove it to zero.
 The network now has no series coil. The collector feed coil and the series MIM
 capacitor form a step-up section, so the driver sees 55 to 90 ohm while the output
 node is loaded to about 30 ohm. The output shunt coil resonates the output stage
-input near 9 GHz. With 25% more load capacitance the transimpedance at 9 GHz rises
-a little instead of falling. With the driver's output capacitance the network is a
+input near 10 GHz, as set out in Base swing at the band edges. With 25% more load
+capacitance the transimpedance at 9 GHz rises a little instead of falling. With the driver's output capacitance the network is a
 capacitively coupled two-resonator bandpass rather than a third-order one.

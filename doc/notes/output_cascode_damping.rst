@@ -16,3 +16,6 @@ figure falls to -0.69 mS, so most of the rest comes from the impedance of the vc
 net. The balun loads the collectors with about 21 mS differential at 9 GHz and
 more than 30 mS common mode near 18 GHz, and a current kick into the collectors
 and into vco_a rings down within 1 ns.
+
+The cascode base decaps now share vco and return through one strap, and the resistors are 4 ohm and 6 ohm
+(see Cascode base ringing near 33 GHz at ff_cold).

@@ -22,3 +22,7 @@ peak Vce of 4.1 V at tt in the first few ns. The lsig and powerup benches now ra
 later changes the peak at tt is 2.86 V (``signoff run signoff/pa.toml``, lsig_hi at tt, schematic). At ff_cold
 the collectors still overshoot to 5.5 V during the ramp, so a faster envelope, or the fast corner, remains a
 hazard for the cascodes.
+
+The self-bias has since been replaced by beta-helper bias with a bias time constant under 1 ns, and the drive
+is bounded by the driver's tail (see Output stage bias and cascode reference, and Drive window of the output
+stage). The driven benches now start with the drive present from the first cycle.
