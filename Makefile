@@ -5,7 +5,7 @@ BENCH ?= sp_hi
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: setup test signoff sim lock readme plots
+.PHONY: setup test signoff sim lock readme plots own-corners feeds crossings
 
 setup: $(VENV)/done
 
@@ -26,6 +26,32 @@ sim: setup
 
 lock:
 	signoff lock
+
+# own rows that CI runs at their binding corner only, here at every corner, failures too
+CORNERS := tt,ss_hot,ss_cold,ff_cold
+OWN_BENCHES := lsig_hi range enable
+own-corners: setup
+	signoff sim $(CONFIG) $(OWN_BENCHES) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/own_corners \
+		> build/own_corners.log || true
+	{ printf '# Own rows at every corner\n\nFrom `make own-corners`, schematic netlists. CI runs each of these rows at its binding corner only.\n\n'; \
+		cat build/own_corners/spec/table.md; } > doc/own_corners.md
+
+# sp_hi and kick_hi at interior supply feeds, where a large decap can resonate in band
+FEEDS := 0.05e-9,0.1e-9,0.2e-9
+feeds: setup
+	signoff sim $(CONFIG) sp_hi kick_hi --at lfeed=$(FEEDS) --corner $(CORNERS) -j $(JOBS) --out build/feeds \
+		> build/feeds.log || true
+	{ printf '# Interior supply feeds\n\nFrom `make feeds`, schematic netlists, with lfeed at %s H.\n\n' '$(FEEDS)'; \
+		cat build/feeds/spec/table.md; } > doc/feeds.md
+
+# each block's shortest bench once at the crossings of the specification's ranges
+CROSSINGS := ss_cold_fast_passives,ff_hot_low_supply,ff_cold_slow_passives,ss_hot_high_supply
+crossings: setup
+	signoff sim crossings/pa_crossings.toml bias driver output sp_hi --corner $(CROSSINGS) -j $(JOBS) \
+		--out build/crossings > build/crossings.log || true
+	{ printf '# Crossings\n\nFrom `make crossings`, schematic netlists, at %s.\n\n' '$(CROSSINGS)'; \
+		cat build/crossings/spec/table.md; printf '\nEvery figure that the benches printed:\n\n```\n'; \
+		grep -v '^row ' build/crossings.log; printf '```\n'; } > doc/crossings.md
 
 # results table of the last whole sign-off, into README.md and the datasheet
 readme: setup

@@ -1,6 +1,7 @@
-* drive from 2 x 50 ohm, ramped envelope, opposite phases
+* +5 dBm available from 2 x 50 ohm in opposite phases, full amplitude from the first cycle at tdrive
+.param pin_dbm=5 f0=9e9 tdrive=0
 .param vside={sqrt(200*1e-3*10**(pin_dbm/10))}
-bsourcep sourcep 0 v = {vside}*sin({2*pi*f0}*time)*min(max((time-{tdrive})/{tramp},0),1)
-bsourcen sourcen 0 v = -{vside}*sin({2*pi*f0}*time)*min(max((time-{tdrive})/{tramp},0),1)
+vsourcep sourcep 0 dc 0 sin(0 {vside} {f0} {tdrive})
+vsourcen sourcen 0 dc 0 sin(0 {-vside} {f0} {tdrive})
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50

@@ -1,7 +1,7 @@
 PA from power-up at 9 GHz and +5 dBm drive, high range
 
-* vcc ramps from 0 in 10 ns, the bias starts within about 105 ns, drive from 120 ns with a 15 ns envelope ramp,
-* then 45 ns
-.param hi_level={vdd} vstart=0 tdrive=120n tstop=180.2n powerup=1
+* vcc ramps from zero, so the operating point is that of a dead circuit. the drive starts at tdrive, and
+* the 50 ps step serves the undriven start-up, since a 1 ps tstep would cap every step there
 .include lsig.inc
+.param vstart=0 tdrive=40n tstop=65n tstep=50p
 .end

@@ -1,4 +1,3 @@
-.param vstart={vdd} tsupply=10n
 .include ../circuits/pa.spice
 .include fixture.inc
 

@@ -1,5 +1,5 @@
 PA small-signal S-parameters, low range
 
-.param hi_level=0
 .include sp.inc
+.param hi_level=0
 .end

@@ -1,8 +1,4 @@
-"""Figures of a driven transient: output power, DC power, PAE, peak Vce and own bias figures.
-
-The deck writes lsig.txt with time, v(out), v(vsource), i(vsupply), one vce_* vector for each output
-HBT group, the driver collector currents ic_drv_* and, in the low range, v(xdut.vbo_b).
-"""
+"""Figures of a driven transient, from the table that the deck writes with wrdata all."""
 
 import argparse
 import sys
@@ -12,57 +8,123 @@ import numpy
 from . import post, transient
 from .wrdata import TableError, column, read_table
 
+# a forward base-collector voltage above this counts as saturation in the driver stack
+SATURATION_VBC = 0.4
 
-def arguments():
+
+def arguments(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--table", default="lsig.txt")
     parser.add_argument("--drive-dbm", type=float, required=True)
-    parser.add_argument("--frequency", type=float, default=9e9)
-    parser.add_argument("--lag", type=float, default=16.5e-9, help="seconds between the two settling windows")
+    parser.add_argument("--lag", type=float, default=16.5e-9, help="seconds between the ends of the two settling windows")
     parser.add_argument("--load", type=float, default=50.0)
     parser.add_argument("--low-range", action="store_true")
-    parser.add_argument("--no-driver", action="store_true", help="a run with no operating point has no quiescent current")
-    return parser.parse_args()
+    parser.add_argument("--no-quiescent", action="store_true", help="the bias is off before the drive starts (enable)")
+    return parser.parse_args(argv)
+
+
+def trace(table, name):
+    """A real column by its bare name, as wrdata all writes it, or in the v(...) or i(...) form."""
+    for key in (name, f"v({name})", f"{name}#branch", f"i({name})"):
+        if key.lower() in table:
+            return numpy.real(table[key.lower()])
+    raise TableError(f"table has no vector {name}")
+
+
+def constant(table, name):
+    values = trace(table, name)
+    if numpy.ptp(values) > 1e-9 * abs(values[0]):
+        raise TableError(f"{name} is not the same on every row")
+    return float(values[0])
+
+
+def group(table, prefix):
+    """Columns whose bare name starts with prefix, by that bare name."""
+    named = {}
+    for key, values in table.items():
+        bare = key[2:-1] if key.startswith("v(") and key.endswith(")") else key
+        if bare.startswith(prefix):
+            named[bare] = numpy.real(values)
+    if not named:
+        raise TableError(f"table has no vector named {prefix}*")
+    return named
+
+
+def figures(table, options):
+    """Figures of one driven run as (name, value) pairs in print order, the worst devices, and both drifts.
+
+    The stress, collector, bias and driver columns are those that benches/probes.inc saves. The deck adds the
+    drive frequency and the drive's start time as columns of their own.
+    """
+    time = numpy.real(column(table, "time"))
+    frequency = constant(table, "frequency")
+    drive_start = constant(table, "drive_start")
+    if frequency <= 0:
+        raise TableError(f"drive frequency {frequency} Hz")
+    period = 1 / frequency
+
+    output = trace(table, "out")
+    supply_power = trace(table, "vsource") * -trace(table, "vsupply")
+    output_w, dc_w = transient.figures(time, output, supply_power, 1.0, frequency, load=options.load)
+    if time[-1] - options.lag - 10 * period < drive_start:
+        raise transient.RecordError(f"the run ends {(time[-1] - drive_start) * 1e9:.2f} ns after the drive starts, "
+                                    f"too soon for windows {options.lag * 1e9:.1f} ns apart")
+    drifts = transient.drifts_db(time, output, supply_power, 1.0, frequency, options.lag, load=options.load)
+    start, stop = transient.window(time, time[-1], 10, frequency)
+
+    values = [
+        ("pout_dbm", transient.dbm(output_w)),
+        ("pdc_mw", dc_w * 1e3),
+        ("pae_pct", transient.pae_pct(output_w, transient.available_w(options.drive_dbm), dc_w)),
+    ]
+    worst = {}
+    for kind in ("vce", "vcb"):
+        stress = group(table, f"{kind}_")
+        peak, worst[kind] = transient.peak(stress)
+        values.append((f"{kind}_peak_v", peak))
+        values += [(f"{name}_v", float(numpy.max(stress[name]))) for name in sorted(stress)]
+
+    collector_p, collector_n = trace(table, "col_p"), trace(table, "col_n")
+    common = transient.harmonic(time, (collector_p + collector_n) / 2, frequency)
+    differential = transient.harmonic(time, collector_p - collector_n, frequency)
+    values.append(("cm_ratio", abs(common) / abs(differential)))
+
+    forward, worst["vbc"] = transient.highest(time, group(table, "vbc_"), start, stop)
+    values.append(("stack_headroom_v", SATURATION_VBC - forward))
+
+    if not options.no_quiescent:
+        excursions = [(f"excursion_{net}_mv", 1e3 * transient.excursion(time, trace(table, f"bias_{net}"), period, drive_start))
+                      for net in ("vco", "vcd")]
+        values += excursions + [("excursion_mv", max(value for _, value in excursions))]
+        values += driver(table, time, drive_start, start, stop)
+
+    if options.low_range:
+        values.append(("icc_lo_ma", 1e3 * transient.mean(time, -trace(table, "vsupply"), start, stop)))
+        values.append(("vbo_b_lo_v", transient.mean(time, trace(table, "bias_vbo_b"), start, stop)))
+
+    values += [("pout_drift_db", drifts[0]), ("pdc_drift_db", drifts[1])]
+    return values, worst, drifts
+
+
+def driver(table, time, drive_start, start, stop):
+    """Quiescent current of the driver pair at the drive start, and the driven mean over it."""
+    currents = [numpy.real(values) for key, values in table.items() if key.startswith("@q") and key.endswith("[ic]")]
+    if not currents:
+        raise TableError("no driver collector current in the table")
+    quiescent = sum(float(numpy.interp(drive_start, time, current)) for current in currents)
+    if quiescent <= 0:
+        raise transient.RecordError(f"the driver pair draws {quiescent * 1e3:.3g} mA when the drive starts, so the bias is not up")
+    driven = sum(transient.mean(time, current, start, stop) for current in currents)
+    return [("drv_quiescent_ma", quiescent * 1e3), ("drv_mean_ratio", driven / quiescent)]
 
 
 def report(table, options):
-    time = numpy.real(column(table, "time"))
-    output = numpy.real(column(table, "v(out)"))
-    supply_power = numpy.real(column(table, "v(vsource)")) * -numpy.real(column(table, "i(vsupply)"))
-    output_w, dc_w = transient.figures(time, output, supply_power, 1.0, options.frequency, load=options.load)
-    drifts = transient.drifts_db(time, output, supply_power, 1.0, options.frequency, options.lag, load=options.load)
-    input_w = transient.available_w(options.drive_dbm)
-    stress = {name: numpy.real(values) for name, values in table.items() if name.startswith("vce_")}
-    vce_peak, worst = transient.peak(stress)
-
-    print(f"pout_dbm = {transient.dbm(output_w):.3f}")
-    print(f"pdc_mw = {dc_w * 1e3:.2f}")
-    print(f"pae_pct = {transient.pae_pct(output_w, input_w, dc_w):.2f}")
-    print(f"vce_peak_v = {vce_peak:.3f}")
-    print(f"worst vce in {worst}")
-
-    start, stop = transient.window(time, time[-1], 10, options.frequency)
-    if not options.no_driver:
-        driver(table, time, start, stop)
-
-    if options.low_range:
-        print(f"icc_lo_ma = {transient.mean(time, -numpy.real(column(table, 'i(vsupply)')), start, stop) * 1e3:.2f}")
-        print(f"vbo_b_lo_v = {transient.mean(time, numpy.real(column(table, 'v(xdut.vbo_b)')), start, stop):.4f}")
-
+    values, worst, drifts = figures(table, options)
+    for name, value in values:
+        print(f"{name} = {value:.4f}")
+    print(f"worst vce in {worst['vce']}, worst vcb in {worst['vcb']}, worst driver vbc in {worst['vbc']}")
     # the figures stay in the log of an unsettled run, which still fails
-    print(f"pout_drift_db = {drifts[0]:.4f}")
-    print(f"pdc_drift_db = {drifts[1]:.4f}")
     transient.check_settled(drifts, options.lag)
-
-
-def driver(table, time, start, stop):
-    drivers = [name for name in table if name.startswith("ic_drv_")]
-    if not drivers:
-        raise TableError("no driver collector current in the table")
-    quiescent = sum(numpy.real(table[name][0]) for name in drivers)
-    driven = sum(transient.mean(time, numpy.real(table[name]), start, stop) for name in drivers)
-    print(f"drv_quiescent_ma = {quiescent * 1e3:.3f}")
-    print(f"drv_mean_ratio = {driven / quiescent:.3f}")
 
 
 def main():

@@ -100,3 +100,39 @@ def settled(time, output, supply_current, supply_volts, frequency, lag, toleranc
     """Figures of the last cycles, after checking both powers against the cycles that end lag seconds earlier."""
     check_settled(drifts_db(time, output, supply_current, supply_volts, frequency, lag, cycles, load), lag, tolerance_db)
     return figures(time, output, supply_current, supply_volts, frequency, cycles, None, load)
+
+
+def running_mean(time, value, period, start, stop, points_per_period=64):
+    """Mean over the period that ends at each point of a uniform grid from start to stop."""
+    if stop <= start or start - period < time[0] or stop > time[-1] + 1e-15:
+        raise RecordError(f"no record of one period before {start:.4g} s through {stop:.4g} s")
+    step = period / points_per_period
+    grid = numpy.arange(start - period, stop + step / 2, step)
+    samples = numpy.interp(grid, time, value)
+    # trapezoids summed, so that a window of one period holds exactly points_per_period intervals
+    areas = numpy.concatenate([[0], numpy.cumsum((samples[1:] + samples[:-1]) / 2 * step)])
+    means = (areas[points_per_period:] - areas[:-points_per_period]) / period
+    return grid[points_per_period:], means
+
+
+def excursion(time, value, period, reference, settle=2e-9):
+    """Largest deviation of the one-period running mean from the level at the reference time.
+
+    Windows that end within settle seconds of the reference are left out.
+    """
+    time, value = numpy.asarray(time, dtype=float), numpy.asarray(value, dtype=float)
+    if reference < time[0] or reference > time[-1]:
+        raise RecordError(f"the reference time {reference:.4g} s lies outside the record")
+    level = float(numpy.interp(reference, time, value))
+    _, means = running_mean(time, value, period, reference + settle, time[-1])
+    return float(numpy.max(numpy.abs(means - level)))
+
+
+def highest(time, named, start, stop):
+    """Largest value of any named record between start and stop, and its name."""
+    if not named:
+        raise RecordError("no records to take a peak of")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise RecordError(f"fewer than two points between {start:.4g} and {stop:.4g} s")
+    return peak({name: numpy.asarray(values)[inside] for name, values in named.items()})

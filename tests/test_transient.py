@@ -94,3 +94,39 @@ def test_backwards_time_fails():
     time = uneven_time()[::-1]
     with pytest.raises(transient.RecordError):
         transient.harmonic(time, numpy.zeros_like(time), FREQUENCY)
+
+
+def test_running_mean_removes_the_ripple_of_whole_periods():
+    time = uneven_time(6e-9)
+    value = 1.1 + 0.3 * numpy.sin(2 * numpy.pi * FREQUENCY * time) + 0.05 * (time > 3e-9)
+    grid, means = transient.running_mean(time, value, 1 / FREQUENCY, 1e-9, 5.9e-9)
+    assert means[grid < 2.9e-9] == pytest.approx(1.1, abs=1e-3)
+    assert means[grid > 3.2e-9] == pytest.approx(1.15, abs=1e-3)
+
+
+def test_excursion_in_either_direction_and_after_the_settling_time():
+    time = uneven_time(10e-9)
+    ripple = 0.2 * numpy.sin(2 * numpy.pi * FREQUENCY * time)
+    for step in (-0.012, 0.012):
+        # a 100 mV spike in the first 2 ns is left out
+        value = 1.5 + ripple + 0.1 * ((time > 0.5e-9) & (time < 1.5e-9)) + step * (time > 4e-9)
+        assert transient.excursion(time, value, 1 / FREQUENCY, 0.0) == pytest.approx(0.012, abs=2e-4)
+
+
+def test_excursion_from_a_later_reference():
+    time = uneven_time(10e-9)
+    value = 0.5 * (time > 1e-9) + 0.02 * (time > 6e-9)
+    assert transient.excursion(time, value, 1 / FREQUENCY, 3e-9) == pytest.approx(0.02, abs=2e-4)
+    with pytest.raises(transient.RecordError):
+        transient.excursion(time, value, 1 / FREQUENCY, 11e-9)
+
+
+def test_highest_inside_a_window_in_either_order():
+    time = numpy.linspace(0, 10e-9, 1001)
+    early = numpy.where(time < 2e-9, 0.9, 0.1)
+    late = numpy.where(time > 8e-9, 0.3, 0.0)
+    assert transient.highest(time, {"a": early, "b": late}, 5e-9, 10e-9) == (0.3, "b")
+    assert transient.highest(time, {"a": late, "b": early}, 5e-9, 10e-9) == (0.3, "a")
+    assert transient.highest(time, {"a": late, "b": early}, 0.0, 10e-9) == (0.9, "b")
+    with pytest.raises(transient.RecordError):
+        transient.highest(time, {}, 5e-9, 10e-9)

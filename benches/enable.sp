@@ -1,0 +1,6 @@
+PA enabled by the reference current, 9 GHz and +5 dBm drive, high range
+
+* vcc and the drive are present from the start, and iref steps on at 1 ns
+.include lsig.inc
+.param istart=0 ton=1n tstop=26n
+.end
