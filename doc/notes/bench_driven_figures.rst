@@ -124,11 +124,43 @@ The first-cut schematics at tt, with vco_a taken as vco and the tail terms of th
      - 97.1
      - -0.32
 
-Started at full drive, the first cut's output stage reaches 4.39 V of collector-emitter voltage at tt in the
-first nanoseconds, and it has not settled after 25 ns (+0.27 dB over the last 16.5 ns), because its 18k base
-ballast self-biases with a time constant of about 12 ns. vcd moves by 103 mV under drive, and the driver pair is
-forward-biased by 0.70 V at its collector. These are the first cut's faults that the design review lists for the
-output bias, the cascode references and the driver stack. The enable bench showed the first cut still off 25 ns
-after iref was stepped on (1.9 mW of DC power), and powerup showed its bias not yet up when the drive started at
-40 ns. With the drive moved to 120 ns (``--at tdrive=120e-9 --at tstop=145e-9``) powerup gave 17.19 dBm, 4.10 V
-and +0.34 dB of drift.
+The rows of lsig_hi at the band edges and feed ends, and the range bench, on the same schematics at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Pout (dBm)
+     - Peak Vce (V)
+     - Settled
+   * - 6 GHz
+     - 17.68
+     - 4.90
+     - no (DC power -0.064 dB)
+   * - 12 GHz
+     - 14.80
+     - 4.10
+     - yes
+   * - no feed inductance
+     - 16.78
+     - 5.38
+     - no (+0.193 dB)
+   * - 0.5 nH of feed
+     - 17.23
+     - 4.41
+     - no (+0.276 dB)
+
+The range bench gave a step of 2.30 dB and a low-range DC power of 0.786 of the high range's, against the 4 dB
+and 0.6 of its rows. It reproduces lsig_hi and lsig_lo to the last digit, as it should.
+
+Started at full drive, the first cut's output stage reaches 4.39 V of collector-emitter voltage at tt 0.41 ns
+into the run, against 2.61 V from 3 ns on, and its output power still moves by +0.27 dB over the last 16.5 ns. Its
+18k base ballast self-biases with a time constant of about 12 ns. vcd moves by 103 mV under drive, and the driver
+pair's base-collector junction is forward-biased by up to 0.70 V. With a stiff supply the peak rises to 5.38 V. These are the
+first cut's faults that the design review lists for the output bias, the cascode references, the driver stack, the
+centre-tap termination and the range switch.
+
+The enable bench showed the first cut still off 25 ns after iref was stepped on (1.9 mW of DC power), and the bias
+bench with iref stepped on at 1 ns (``--at istart=0``) drew 1.07 mA at 35 to 40 ns, still rising. Powerup likewise
+found the bias not yet up when the drive started at 40 ns. With the drive moved to 120 ns (``--at tdrive=120e-9
+--at tstop=145e-9``) powerup gave 17.19 dBm, 4.10 V and +0.34 dB of drift.
