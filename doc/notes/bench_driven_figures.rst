@@ -153,12 +153,12 @@ The rows of lsig_hi at the band edges and feed ends, and the range bench, on the
 The range bench gave a step of 2.30 dB and a low-range DC power of 0.786 of the high range's, against the 4 dB
 and 0.6 of its rows. It reproduces lsig_hi and lsig_lo to the last digit, as it should.
 
-Started at full drive, the first cut's output stage reaches 4.39 V of collector-emitter voltage at tt 0.41 ns
-into the run, against 2.61 V from 3 ns on, and its output power still moves by +0.27 dB over the last 16.5 ns. Its
-18k base ballast self-biases with a time constant of about 12 ns. vcd moves by 103 mV under drive, and the driver
-pair's base-collector junction is forward-biased by up to 0.70 V. With a stiff supply the peak rises to 5.38 V. These are the
-first cut's faults that the design review lists for the output bias, the cascode references, the driver stack, the
-centre-tap termination and the range switch.
+Started at full drive, the first cut's output stage reaches 4.39 V of collector-emitter voltage at tt 0.41 ns into
+the run, against 2.61 V from 3 ns on, and its output power still moves by +0.27 dB over the last 16.5 ns. Its 18k
+base ballast self-biases with a time constant of about 12 ns. vcd moves by 103 mV under drive, and the driver pair's
+base-collector junction is forward-biased by up to 0.70 V. With a stiff supply the peak rises to 5.38 V. These are
+the first cut's faults that the design review lists for the output bias, the cascode references, the driver stack,
+the centre-tap termination and the range switch.
 
 The enable bench showed the first cut still off 25 ns after iref was stepped on (1.9 mW of DC power), and the bias
 bench with iref stepped on at 1 ns (``--at istart=0``) drew 1.07 mA at 35 to 40 ns, still rising. Powerup likewise
