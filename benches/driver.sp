@@ -6,8 +6,6 @@ driver on its bias, loaded by the inter-stage network and the output stage, +5 d
 
 .include ../circuits/passives.spice
 .include ../circuits/pa_bias.spice
-.include ../circuits/pa_bias_drive.spice
-.include ../circuits/pa_bias_output.spice
 .include ../circuits/pa_driver.spice
 .include ../circuits/pa_interstage.spice
 .include ../circuits/pa_output.spice
