@@ -1,35 +1,32 @@
 .subckt pa_balun inp inn out vcc gnd
 
-* transformer, 1:1 with two turns each, primary on TopMetal2 stacked over the secondary
-* the collector load and the port differ little, so the capacitive norton step carries
-* the ratio. lp and the caps below are fitted for a 45 to 50 ohm real part from 6 to
-* 12 GHz at the best passive efficiency at 9 GHz.
+* transformer, about 1:1.26, primary on TopMetal2 stacked over the secondary
+* lp and the caps below are fitted for a 44 ohm real part from 6 to 11 GHz, with as much
+* capacitance across the primary as that fit allows, because the same capacitance terminates
+* the collectors' second harmonic.
 * the primary halves are interleaved turn by turn, so kpp is 0.72 and the common-mode
 * inductance at the tap is mostly the windings' own internal inductance.
 * cps is 5700 um2 of overlap at about 13 aF/um2 plus fringe. the secondary shields the
 * primary from the substrate, so cpg is small.
-Xt inp inn tap sec gnd gnd xfmr lp=0.78n ls=0.78n k=0.75 kpp=0.72 q=12 cps=90f cpg=8f csg=15f
+Xt inp inn tap sec gnd gnd xfmr lp=0.656n ls=1.046n k=0.75 kpp=0.72 q=12 cps=90f cpg=8f csg=15f
 
 * collector capacitance top-up and second-harmonic trap
-* the two caps in series are the 195 fF across the primary that the match needs. their
+* the two caps in series are the 270 fF across the primary that the match needs. their
 * midpoint returns through a small coil, so the common mode of the collectors sees a
 * series resonance near 20 GHz while the differential load is unchanged.
-Xca inp trap cap_cmim w=16.1u l=16.1u  $ 390 fF
-Xcb inn trap cap_cmim w=16.1u l=16.1u
-Xltrap trap gnd gnd coil l=80p q=15
+Xca inp trap cap_cmim w=19u l=19u  $ 540 fF
+Xcb inn trap cap_cmim w=19u l=19u
+Xltrap trap gnd gnd coil l=58p q=15
 
-* secondary shunt and series caps
-Xcsh sec gnd cap_cmim w=11.5u l=11.5u  $ 200 fF
-Xcse sec out cap_cmim w=18.4u l=18.4u  $ 510 fF
-
-* output shunt coil, also the dc path of out to ground
-Xlo out gnd gnd coil l=1.42n q=15
+* secondary series cap and output shunt coil, the coil also the dc path of out to ground
+Xcse sec out cap_cmim w=16.3u l=16.3u  $ 397 fF
+Xlo out gnd gnd coil l=1.65n q=15
 
 * centre tap decaps
-* 5 pF in six pieces, each on its own short strap, series-resonates with the windings'
+* 5.6 pF in six pieces, each on its own short strap, series-resonates with the windings'
 * common-mode inductance near 13 GHz. with the trap the collectors' common mode sees
-* about 5 ohm a side or less from 12 to 24 GHz.
-Xct tap rct gnd cap_rfcmim w=23.6u l=23.6u wfeed=19u m=6  $ six of 0.83 pF
+* under 4.5 ohm a side from 12 to 24 GHz.
+Xct tap rct gnd cap_rfcmim w=25u l=25u wfeed=19u m=6  $ six of 0.94 pF
 Lrct rct gnd 2.5p  $ ground return estimate, 15 pH a decap beside the tap, six in parallel
 
 * tap feed
@@ -46,6 +43,16 @@ Xrdamp tap damp gnd rppd w=40u l=0.5u b=0  $ 5 ohm
 Xcd damp ret_cd gnd cap_rfcmim w=75u l=75u wfeed=20u m=6  $ six of 8.4 pF
 Lret_cd ret_cd gnd 15p  $ ground return estimate, six decaps on one strap
 
+* supply entry decap and damper
+* the supply feed, the tap coil and the inter-stage tap decap meet at vcc. the decap holds vcc
+* down above the feed resonance, and the damper takes that resonance to a q under 1.2 for
+* any feed from 0.05 to 0.5 nH, without help from the inter-stage tap.
+Xcv vcc ret_cv gnd cap_rfcmim w=40.8u l=40.8u wfeed=20u m=4  $ four of 2.5 pF
+Lret_cv ret_cv gnd 5p  $ ground return estimate, 20 pH a decap, four in parallel
+Xrv vcc dv gnd rppd w=100u l=0.5u b=0  $ 2 ohm
+Xcdv dv ret_dv gnd cap_rfcmim w=73u l=73u wfeed=20u m=5  $ five of 8 pF
+Lret_dv ret_dv gnd 15p  $ ground return estimate, five decaps on one strap
+
 * wire loads
 Xw_inp inp gnd cparasitic c=15f
 Xw_inn inn gnd cparasitic c=15f
@@ -53,4 +60,5 @@ Xw_sec sec gnd cparasitic c=10f
 Xw_out out gnd cparasitic c=20f
 Xw_vcc vcc gnd cparasitic c=20f
 Xw_tap tap gnd cparasitic c=20f
+Xw_dv dv gnd cparasitic c=10f
 .ends

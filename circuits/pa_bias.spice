@@ -1,7 +1,8 @@
 .subckt pa_bias vcc gnd iref hi vbd vtd vcd vbo_a vbo_b vco
 
-* iref input, 0.52 uA per um at l = 1 um
-Xm_ref iref iref vcc vcc sg13_hv_pmos w=193u l=1u ng=20 as=39p ad=39p ps=209u pd=209u  $ weak inversion keeps vdsat under 0.15 V at ss_cold
+* iref input, 4.2 uA per um at l = 0.5 um, every feed at the same density
+* the short channel keeps the mirror gates small, so iref slews them to conduction in about 2 ns at enable
+Xm_ref iref iref vcc vcc sg13_hv_pmos w=24u l=0.5u ng=3 as=4.8p ad=4.8p ps=27u pd=27u
 Xr_off vcc iref gnd rhigh w=1u l=167u b=0  $ 250k holds every mirror off when the sink is off
 
 * range select, lo high in the low range
@@ -19,80 +20,97 @@ Xw_lo lo gnd cparasitic c=5f
 .subckt pa_bias_drive vcc gnd pg lo vbd vtd vcd
 
 * tail reference
-* the diode runs at a higher current density than the driver tail, so the tail current
-* is the vbe step over the tail resistor (ptat) plus this branch's iref copy over rppd
-Xm_ft vtd pg vcc vcc sg13_hv_pmos w=577u l=1u ng=58 as=115p ad=115p ps=623u pd=623u  $ 300 uA
-Xq_rt vtd vtd ert gnd npn13G2 Nx=1
-Xr_rt ert gnd gnd rppd w=6u l=0.5u b=0  $ 33 ohm, 10 mV against the 38 mV vbe step at tt
-Xc_td vtd gnd cap_cmim w=36u l=36u  $ 2 pF
+* qa and qb run at a fixed current ratio, so the loop through vtd holds their vbe step,
+* vt ln 8, across the replica's emitter resistor, and the tail is an 8:1 copy of the replica
+Xm_ft vtd pg vcc vcc sg13_hv_pmos w=72u l=0.5u ng=7 as=14p ad=14p ps=78u pd=78u  $ 300 uA
+Xm_fb xr pg vcc vcc sg13_hv_pmos w=2.25u l=0.5u ng=1 as=0.45p ad=0.45p ps=3u pd=3u  $ 9.4 uA
+Xq_a vtd xa gnd gnd npn13G2 Nx=4  $ 70 uA an emitter, 8 times qb's density
+Xr_ab xr xa gnd rppd w=1u l=0.5u b=0  $ 200 ohm, loop break for the loop-gain run
+Xq_b xr xr erep gnd npn13G2 Nx=1
+Xq_rep crep vtd erep gnd npn13G2 Nx=10  $ 1:8 of the tail
+Xr_rep erep gnd gnd rppd w=7.5u l=2.35u b=0  $ 91 ohm, 8 times the tail resistor
+Xr_crep vcc crep gnd rppd w=1u l=3.8u b=0  $ 1.05k, keeps the replica out of saturation at ss_hot
+Xc_td vtd xa cap_cmim w=13u l=13u  $ 0.25 pF miller, crossing below the supply resonance, and qa's feed slews vtd up in 1 ns
+Xr_bl vtd gnd gnd rhigh w=1u l=222u b=0  $ 300k, holds the tail off on feed leakage when iref is zero
+
+* beta share
+* qs runs at 3.5 times qa's current and its base current comes out of qb's feed, so the
+* vbe step grows where beta is low (slow and hot), as the output stage needs more drive there
+Xq_s cs xr gnd gnd npn13G2 Nx=7 m=2
+Xq_cs vcc vcc cs gnd npn13G2 Nx=10  $ diode load, no miller gain at xr and vcb near 0.3 V, clear of avalanche
 
 * sink reference
-Xm_fc cb pg vcc vcc sg13_hv_pmos w=77u l=1u ng=8 as=15p ad=15p ps=84u pd=84u  $ 40 uA
-Xq_cd cb cb ecd gnd npn13G2 Nx=1
-Xr_cd ecd gnd gnd rppd w=1u l=3.908u b=0  $ 1.08k
-Xc_cb cb gnd cap_cmim w=26u l=26u  $ 1 pF
+Xm_fc cb pg vcc vcc sg13_hv_pmos w=19.2u l=0.5u ng=2 as=3.8p ad=3.8p ps=21u pd=21u  $ 80 uA
+Xq_cd cb cb ecd gnd npn13G2 Nx=2  $ 40 uA an emitter
+Xr_cd ecd gnd gnd rppd w=1u l=1.81u b=0  $ 540 ohm
+Xc_cb cb gnd cap_cmim w=8u l=8u  $ 0.1 pF, small so that the feed lifts cb within 2 ns at enable
 
-* low range, a copy of the sink reference takes 60 uA from the tail reference
+* low range, a copy of the sink reference takes 40 uA of qa's feed
 Xq_st vtd cb est gnd npn13G2 Nx=1
-Xr_st est sw gnd rppd w=1u l=1.335u b=0  $ 415 ohm, about 130 ohm more in the switch
+Xr_st est sw gnd rppd w=1u l=3.4u b=0  $ 950 ohm, about 130 ohm more in the switch
 Xm_st sw lo gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=28u pd=28u
 
-* cascode and driver base levels, fixed drops below vcc
-* the sink is a low-density copy of the sink reference, so its current and the drop to vbd
-* rise with temperature and keep the pair's common-mode level centred between the
-* saturation of the tail and of the pair
-Xr_pu vcc vcd gnd rppd w=4u l=7.434u b=0  $ 500 ohm, 0.15 V
-Xr_b vcd vbd gnd rppd w=1u l=6.113u b=0  $ 1.65k, 0.5 V
-Xq_bs vbd cb ebs gnd npn13G2 Nx=10 m=4  $ 300 uA
-Xr_bs ebs gnd gnd rppd w=2u l=1.944u b=0  $ 287 ohm
+* cascode and driver base levels, filtered drops below vcc
+* the sink copies the sink reference at equal density, so the drops hold over temperature. its 1 mA
+* lets 520 ohm set vbd, so the input coupling caps and the tap decap follow vbd within a few ns
+Xr_pu vcc vf gnd rppd w=8u l=2.04u b=0  $ 75 ohm
+Xc_f vf gnd cap_cmim w=115u l=115u  $ 20 pF, keeps the supply's ring under drive out of vcd
+Xr_pf vf vcd gnd rppd w=8u l=2.04u b=0  $ 75 ohm, 0.15 V from vcc with the one above
+Xr_b vcd vbd gnd rppd w=4u l=7.73u b=0  $ 520 ohm
+Xq_bs vbd cb ebs gnd npn13G2 Nx=5 m=5  $ 1 mA
+Xr_bs ebs gnd gnd rppd w=6u l=0.72u b=0  $ 43 ohm, the reference's 540 ohm over 12.5
 
 * wire loads
 Xw_vtd vtd gnd cparasitic c=10f
 Xw_vbd vbd gnd cparasitic c=10f
 Xw_vcd vcd gnd cparasitic c=10f
 Xw_cb cb gnd cparasitic c=5f
+Xw_xr xr gnd cparasitic c=5f
+Xw_erep erep gnd cparasitic c=5f
+Xw_vf vf gnd cparasitic c=5f
 .ends
 
 .subckt pa_bias_output vcc gnd pg lo vbo_a vbo_b vco
 
 * segment a reference, 1:120 of the array
-Xm_fa xa pg vcc vcc sg13_hv_pmos w=320u l=1u ng=24 as=64p ad=64p ps=345u pd=345u  $ 165 uA, 10% over because the reference self-heats
+Xm_fa xa pg vcc vcc sg13_hv_pmos w=39.6u l=0.5u ng=4 as=8p ad=8p ps=43u pd=43u  $ 165 uA, 10% over because the reference self-heats
 Xq_ra xa ba gnd gnd npn13G2 Nx=1  $ 0.15 mA an emitter, as in the array
 Xr_ba ba vbo_a gnd rppd w=1u l=22.9u b=0  $ 6k, the ballast times 60 emitters
 Xq_ha vcc xa vbo_a gnd npn13G2 Nx=10 m=2  $ 25 uA an emitter keeps the reference stack under 1.75 V at ss_cold
 Xr_la vbo_a gnd gnd rppd w=2u l=11.8u b=0  $ 1.6k, 0.5 mA standing current sets the helper's 50 ohm
-Xc_xa xa za cap_cmim w=56u l=56u  $ 4.7 pF
-Xr_za za gnd gnd rppd w=1u l=1.65u b=0  $ 500 ohm
-* the decap holds the bases' common mode down near 6 GHz, where the supply loop through the
-* inter-stage tap has its gain
-Xc_va vbo_a ret_va gnd cap_rfcmim w=57u l=57u wfeed=20u  $ 5 pF
-Lret_va ret_va gnd 20p  $ ground return estimate, strap to the array ground
+* the feed alone charges xa at enable, so its compensation is small and vbo_a carries no decap
+Xc_xa xa za cap_cmim w=16.3u l=16.3u  $ 0.4 pF
+Xr_za za gnd gnd rppd w=1u l=6.6u b=0  $ 2k
+Xr_xa xa gnd gnd rhigh w=0.5u l=345u b=0  $ 1M takes the feed's leakage with iref off, so the helper stays off
 
 * segment b reference, 1:80 of the array
 * in the low range the helper's base is pulled to ground and the feed's 165 uA goes with it,
 * so the reference and the helper carry nothing and vbo_b rests on its bleed
-Xm_fb xb pg vcc vcc sg13_hv_pmos w=320u l=1u ng=24 as=64p ad=64p ps=345u pd=345u
+Xm_fb xb pg vcc vcc sg13_hv_pmos w=39.6u l=0.5u ng=4 as=8p ad=8p ps=43u pd=43u
 Xm_cut xb lo gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u  $ 0.1 V at 165 uA
 Xq_rb xb bb gnd gnd npn13G2 Nx=1
 Xr_bb bb vbo_b gnd rppd w=1u l=22.9u b=0  $ 6k, the ballast times 40 emitters
 Xq_hb vcc xb vbo_b gnd npn13G2 Nx=10 m=2
 Xr_lb vbo_b gnd gnd rppd w=2u l=11.8u b=0  $ 1.6k, also the pull-down of vbo_b in the low range
-Xc_xb xb zb cap_cmim w=56u l=56u
-Xr_zb zb gnd gnd rppd w=1u l=1.65u b=0
-Xc_vb vbo_b ret_vb gnd cap_rfcmim w=57u l=57u wfeed=20u
-Lret_vb ret_vb gnd 20p  $ ground return estimate
+Xc_xb xb zb cap_cmim w=16.3u l=16.3u
+Xr_zb zb gnd gnd rppd w=1u l=6.6u b=0
+Xr_xb xb gnd gnd rhigh w=0.5u l=345u b=0
 
 * cascode base reference, a vbe multiplier fed from vcc
 * vco tracks 1.4 vbe, so the ce collectors sit near 0.37 V over temperature. a follower would
 * need its base above vcc. the cascode base current, up to 0.25 mA under drive, comes out of
 * the shunt's standing current, so that is 2.5 mA and the shunt keeps about 20 ohm.
+* the multiplier returns through a switch on segment a's base bias. with iref at zero nothing
+* flows and vco rests at vcc, where the cascodes are safe while the bases come up.
 Xr_vf vcc vco gnd rppd w=10u l=10u b=0  $ 270 ohm
-Xq_vs vco bs gnd gnd npn13G2 Nx=10
-Xr_vu vco bs gnd rppd w=1u l=12.7u b=0  $ 3.3k
-Xr_vd bs gnd gnd rppd w=1u l=30.6u b=0  $ 8k
+Xq_vs vco bs es gnd npn13G2 Nx=10
+Xr_vu vco bs gnd rppd w=1u l=11.6u b=0  $ 3k
+Xr_vd bs es gnd rppd w=1u l=30.6u b=0  $ 8k
+Xq_sw es vbo_a gnd gnd npn13G2 Nx=10 m=4  $ saturated, 30 mV at 3 mA
 
 * wire loads
 Xw_xa xa gnd cparasitic c=5f
 Xw_xb xb gnd cparasitic c=5f
 Xw_bs bs gnd cparasitic c=3f
+Xw_es es gnd cparasitic c=3f
 .ends

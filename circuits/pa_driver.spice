@@ -1,33 +1,37 @@
 .subckt pa_driver inp inn outp outn vbd vtd vcd gnd
 
 * input coupling
-Xcinp inp termp cap_cmim w=50u l=50u  $ 3.8 pF, -j3.5 ohm at 12 GHz
-Xcinn inn termn cap_cmim w=50u l=50u
+* the termination's caps charge from vbd, so they are kept to what the match at 6 GHz needs
+Xcinp inp termp cap_cmim w=31.6u l=31.6u  $ 1.5 pF, -j18 ohm at 6 GHz
+Xcinn inn termn cap_cmim w=31.6u l=31.6u
 
 * tapped termination to a decoupled centre, 100 ohm differential
-* the bases sit at 0.3 of the termination voltage, 0.12 V peak at the +5 dBm drive,
+* the bases sit at 0.35 of the termination voltage, 0.14 V peak at the +5 dBm drive,
 * which still switches the pair fully and leaves the stack its headroom at ss_cold
-Xrtap_p termp basep gnd rppd w=6u l=0.539u b=0  $ 35 ohm
-Xrtap_n termn basen gnd rppd w=6u l=0.539u b=0
-Xrt_p basep vbt gnd rppd w=20u l=0.885u b=0  $ 15 ohm
-Xrt_n basen vbt gnd rppd w=20u l=0.885u b=0
-Xcvbt vbt vbtret gnd cap_rfcmim w=60u l=60u wfeed=10u  $ 5.4 pF, common-mode ground for the bases
+Xrtap_p termp basep gnd rppd w=8u l=0.731u b=0  $ 32.5 ohm
+Xrtap_n termn basen gnd rppd w=8u l=0.731u b=0
+Xrt_p basep vbt gnd rppd w=20u l=1.077u b=0  $ 17.5 ohm
+Xrt_n basen vbt gnd rppd w=20u l=1.077u b=0
+Xcvbt vbt vbtret gnd cap_rfcmim w=32u l=32u wfeed=10u  $ 1.5 pF, common-mode ground for the bases
 Lvbtret vbtret gnd 30p  $ ground return estimate
-Xrvbt vbd vbt gnd rppd w=2u l=1.273u b=0  $ 200 ohm keeps the decap off the bias
+Xrvbt vbd vbt gnd rppd w=2u l=0.5u b=0  $ 100 ohm keeps the decap off the bias
 
 * emitter-coupled pair
 xqcep midp basep tail gnd npn13G2 Nx=10
 xqcen midn basen tail gnd npn13G2 Nx=10
 
-* tail, a low-density copy of the reference device so that its vbe step is the ptat part
+* tail, an 8:1 copy of the bias block's replica, ptat through the vbe step on its emitter resistor
 xqtail tail vtd etail gnd npn13G2 Nx=10 m=8
-Xrtail etail gnd gnd rppd w=60u l=2.24u b=0  $ 10.9 ohm, same rppd as the inter-stage loading
+Xrtail etail gnd gnd rppd w=60u l=2.35u b=0  $ 11.4 ohm, same rppd as the inter-stage loading
 
 * cascode
-xqcbp outp cbp midp gnd npn13G2 Nx=10
-xqcbn outn cbn midn gnd npn13G2 Nx=10
-Xrdp vcd cbp gnd rppd w=20u l=0.5u b=0  $ 10 ohm damping
-Xrdn vcd cbn gnd rppd w=20u l=0.5u b=0
+* half the pair's size, so that its current gain holds to 12 GHz while the switched current
+* swings from zero to the whole tail
+xqcbp outp cbp midp gnd npn13G2 Nx=5
+xqcbn outn cbn midn gnd npn13G2 Nx=5
+* 10 ohm let both cascodes ring with the decap's return near 80 GHz at ff_cold
+Xrdp vcd cbp gnd rppd w=10u l=0.5u b=0  $ 20 ohm damping
+Xrdn vcd cbn gnd rppd w=10u l=0.5u b=0
 
 * cascode base decap
 Xcdec vcd vcdret gnd cap_rfcmim w=30u l=30u wfeed=10u  $ 1.4 pF

@@ -1,6 +1,7 @@
 """Figures of a driven transient, from the table that the deck writes with wrdata all."""
 
 import argparse
+import os
 import sys
 
 import numpy
@@ -8,8 +9,14 @@ import numpy
 from . import post, transient
 from .wrdata import TableError, column, read_table
 
-# a forward base-collector voltage above this counts as saturation in the driver stack
-SATURATION_VBC = 0.4
+# the kit's npn13G2 loses 1% of its collector current at this forward base-collector voltage at 27 C,
+# and the edge falls with temperature
+SATURATION_VBC = 0.67
+SATURATION_VBC_PER_K = -1.35e-3
+
+
+def saturation_vbc(celsius):
+    return SATURATION_VBC + SATURATION_VBC_PER_K * (celsius - 27)
 
 
 def arguments(argv=None):
@@ -20,6 +27,7 @@ def arguments(argv=None):
     parser.add_argument("--load", type=float, default=50.0)
     parser.add_argument("--low-range", action="store_true")
     parser.add_argument("--no-quiescent", action="store_true", help="the bias is off before the drive starts (enable)")
+    parser.add_argument("--temperature", type=float, default=os.environ.get("SIGNOFF_TEMP"), help="degrees C")
     return parser.parse_args(argv)
 
 
@@ -90,7 +98,9 @@ def figures(table, options):
     values.append(("cm_ratio", abs(common) / abs(differential)))
 
     forward, worst["vbc"] = transient.highest(time, group(table, "vbc_"), start, stop)
-    values.append(("stack_headroom_v", SATURATION_VBC - forward))
+    if options.temperature is None:
+        raise TableError("no temperature given for the saturation edge of the driver stack")
+    values.append(("stack_headroom_v", saturation_vbc(float(options.temperature)) - forward))
 
     if not options.no_quiescent:
         excursions = [(f"excursion_{net}_mv", 1e3 * transient.excursion(time, trace(table, f"bias_{net}"), period, drive_start))

@@ -1,6 +1,7 @@
 """Both ranges from one deck: the step between them in output power and the ratio of their DC power."""
 
 import argparse
+import os
 import sys
 
 from . import post, post_lsig, transient
@@ -14,11 +15,13 @@ def arguments(argv=None):
     parser.add_argument("--drive-dbm", type=float, required=True)
     parser.add_argument("--lag", type=float, default=16.5e-9)
     parser.add_argument("--load", type=float, default=50.0)
+    parser.add_argument("--temperature", type=float, default=os.environ.get("SIGNOFF_TEMP"), help="degrees C")
     return parser.parse_args(argv)
 
 
 def report(high_table, low_table, options):
-    settings = argparse.Namespace(drive_dbm=options.drive_dbm, lag=options.lag, load=options.load, no_quiescent=True)
+    settings = argparse.Namespace(drive_dbm=options.drive_dbm, lag=options.lag, load=options.load, no_quiescent=True,
+                                  temperature=options.temperature)
     runs = {}
     for label, table, low in (("hi", high_table, False), ("lo", low_table, True)):
         values, _, drifts = post_lsig.figures(table, argparse.Namespace(**vars(settings), low_range=low))

@@ -45,8 +45,9 @@ def record(stop=STOP, drive_start=0.0):
     }
 
 
-def options(low=False, no_quiescent=False):
-    return argparse.Namespace(drive_dbm=5.0, lag=16.5e-9, load=50.0, low_range=low, no_quiescent=no_quiescent)
+def options(low=False, no_quiescent=False, temperature=27.0):
+    return argparse.Namespace(drive_dbm=5.0, lag=16.5e-9, load=50.0, low_range=low, no_quiescent=no_quiescent,
+                              temperature=temperature)
 
 
 def printed(capsys):
@@ -67,7 +68,7 @@ def test_known_record(capsys):
     assert values["excursion_vco_mv"] == pytest.approx(15.0, abs=0.1)
     assert values["excursion_vcd_mv"] == pytest.approx(8.0, abs=0.1)
     assert values["excursion_mv"] == pytest.approx(15.0, abs=0.1)
-    assert values["stack_headroom_v"] == pytest.approx(0.05, abs=1e-3)
+    assert values["stack_headroom_v"] == pytest.approx(0.67 - 0.35, abs=1e-3)
     assert values["drv_quiescent_ma"] == pytest.approx(17.5, rel=1e-3)
     assert values["drv_mean_ratio"] == pytest.approx(1.2, abs=1e-3)
     assert values["icc_lo_ma"] == pytest.approx(90.0, rel=1e-3)
@@ -150,3 +151,13 @@ def test_unsettled_record_prints_its_figures_and_fails(capsys):
 def test_run_too_short_after_the_drive_start_fails():
     with pytest.raises(transient.RecordError):
         post_lsig.report(record(stop=25e-9, drive_start=10e-9), options())
+
+
+def test_saturation_edge_follows_temperature(capsys):
+    post_lsig.report(record(), options(temperature=-40.0))
+    assert printed(capsys)["stack_headroom_v"] == pytest.approx(0.67 + 67 * 1.35e-3 - 0.35, abs=1e-3)
+
+
+def test_missing_temperature_fails():
+    with pytest.raises(TableError):
+        post_lsig.report(record(), options(temperature=None))

@@ -9,7 +9,7 @@ from test_post_lsig import record
 
 
 def options():
-    return argparse.Namespace(drive_dbm=5.0, lag=16.5e-9, load=50.0)
+    return argparse.Namespace(drive_dbm=5.0, lag=16.5e-9, load=50.0, temperature=27.0)
 
 
 def printed(capsys):

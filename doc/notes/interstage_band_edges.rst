@@ -1,30 +1,45 @@
 Base swing at the band edges
 ============================
 
-With the fast output bias in place, the inter-stage network of the previous
-cut (0.88 nH collector feed coils, 0.51 pF series caps, 0.39 nH output shunt
-coils, 54 ohm loading) gave a flat small-signal transimpedance of 33 to 37 ohm
-from 6 to 12 GHz. Under the +5 dBm drive the driver bench at tt gave a base
-swing of 0.106, 0.114 and 0.096 V peak at 6, 9 and 12 GHz (``signoff sim``
-with the driver bench, schematic), and 0.081 V at 12 GHz at ss_hot.
+The inter-stage network is a capacitively coupled pair of resonators: the 0.8 nH collector feed coils with the
+driver's output capacitance, the 0.51 pF series caps, and the 0.28 nH output shunt coils with the output stage's
+input and 54 ohm of loading. The corners move its response in frequency: the MIM caps, the wire loads and the
+HBT junctions are 10% to 17% larger at ss and smaller at ff, so the band sits about 5% lower at ss and 5% higher
+at ff. The output stage needs the most base swing at 12 GHz at ss_hot and tolerates the least at ff_cold, so the
+network is tuned to rise toward 12 GHz, and its steep lower skirt keeps 6 GHz low at ff.
 
-Under drive the output stage draws base current in pulses, which lowers its
-input resistance and raises its input capacitance, so the resonance of the
-output node moves down and the network peaks at 9 GHz. The driver's own
-current also falls by about 15% from 6 to 12 GHz.
+Failure
+-------
 
-The output shunt coils are now 0.34 nH and the collector feed coils 0.8 nH,
-which moves both resonances up. The driver bench (``signoff sim`` at each
-corner, schematic, 25 ns at 9 GHz and 12 ns at the band edges) now gives these
-base swings (V peak at the fundamental):
+With 0.34 nH output coils, a tail that did not rise with temperature and ten-emitter cascodes, the whole
+amplifier at ss_hot gave 93 mV of base swing and 11.7 dBm at 12 GHz against 108 mV and 16.2 dBm at 6 GHz
+(``signoff sim signoff/pa.toml lsig_hi --corner ss_hot``, schematic), below the specification's 14 dBm at the
+band edge. The band's 5% shift at ss put 12 GHz on the upper skirt, the cascodes lost 16% of the drive current
+at 12 GHz (as set out in Driver cascode size), and the tail did not make up for the hot output stage (PTAT
+driver tail).
 
-========  ======  ======  ======
-Corner    6 GHz   9 GHz   12 GHz
-========  ======  ======  ======
-tt        0.101   0.107   0.106
-ss_hot    0.108   0.107   0.094
-ss_cold   0.098   0.094   0.092
-ff_cold   0.077   0.106   0.105
-========  ======  ======  ======
+With 0.28 nH the output node resonates with the output stage's input, which is about 0.9 pF a side under drive,
+near 10 GHz, and the swing rises from 9 to 12 GHz at every corner. Short driven runs of the whole amplifier with
+the other element values swept (plain deck, 3 ns, schematic) showed the series caps as the most sensitive
+element: 0.46 pF instead of 0.51 pF raised the swing at 12 GHz at ss_hot by 5% and lowered it at 6 GHz by 8%. A
+differential capacitance of 0.04 pF across the collectors, added to flatten the network, lowered the swing at 12
+GHz at ss_hot by 20%, so none is used.
 
-At ff_cold the swing at 6 GHz is 27% below its value at 9 GHz.
+Results
+-------
+
+Base swing at segment A of the output stage (fundamental, peak) and output power over the last 10 cycles, from
+``signoff sim`` with the lsig_hi bench and its band-edge runs (schematic, 0.3 nH feed); tt from the driver
+bench:
+
+=========  ===========  ===========  ============  ===========  ===========  ============
+Corner     6 GHz (mV)   9 GHz (mV)   12 GHz (mV)   6 GHz (dBm)  9 GHz (dBm)  12 GHz (dBm)
+=========  ===========  ===========  ============  ===========  ===========  ============
+tt         99           99           114           not run      17.0         not run
+ss_hot     144          122          128           18.0         16.0         14.5
+ss_cold    not run      75           not run       not run      14.4         not run
+ff_cold    55           84           94            13.2         19.2         18.5
+=========  ===========  ===========  ============  ===========  ===========  ============
+
+At ff_cold the swing at 6 GHz is 34% below that at 9 GHz, which holds the peak collector-emitter voltage at 6
+GHz to 2.84 V, but the output power there is 13.2 dBm. The 14 dBm rows at the band edges are at ss_hot only.

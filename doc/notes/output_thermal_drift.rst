@@ -1,0 +1,37 @@
+Output power drift from self-heating
+====================================
+
+lsig_hi at tt drifted by +0.055 dB between the ten cycles ending at 8.5 ns and those ending at 25 ns
+(``signoff sim signoff/pa.toml lsig_hi --corner tt``, schematic), over the 0.05 dB settling bound. The
+thermal time constant of an Nx=10 npn13G2 is about 5.5 ns, so a run of 25 ns still sees about a fifth of a
+thermal step in that comparison.
+
+To find what drifts, the same run was repeated with self-heating switched off (``selft=0`` on the instances) in
+one block at a time, in scratch copies of the tree of the time with the new mirror density (lsig_hi, tt,
+schematic):
+
+=====================================  ==========  =============
+Self-heating off in                    Pout (dBm)  Drift (dB)
+=====================================  ==========  =============
+nothing                                17.69       +0.044
+output stage                           17.50       +0.019
+output bias references and helpers     17.85       +0.058
+driver and its bias                    17.82       +0.068
+everything                             18.05       +0.018
+=====================================  ==========  =============
+
+The output stage heats under drive at a fixed base bias, so its current and its power rise. The references and
+the driver heat the other way and take part of it back. With no self-heating at all, 0.018 dB remained, and the
+driver's base bias vbd was still falling by about 0.2 mV a ns at 25 ns, a slow settling in the driver's bias.
+
+With the driver's present bias that slow part is gone. On that tree lsig_hi drifts by 0.029 dB at tt, 0.019 dB
+at ss_hot, 0.026 dB at ss_cold and 0.014 dB at ff_cold, and by 0.005 dB at tt with the output stage's
+self-heating off (``signoff sim``, 9 GHz, 0.3 nH, schematic). The output stage's own heating is therefore about
+0.024 dB of the 0.029 dB at tt.
+
+Thermal tracking of the reference cannot act here: the reference sits beside the array but carries a fixed
+current, so it does not heat with the drive, and the simulation has no thermal coupling between devices. An
+emitter ballast large enough to halve the array's thermal gain (about 6 ohm a device, an Ic Re near Vt at the
+driven mean current) would cost about 2.6 dB of small-signal gain, so none is used. If a corner needs more
+margin, a 30 ns run (the same windows, the early one ending at 13.5 ns) would leave about 40% of the
+present drift.
