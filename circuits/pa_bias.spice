@@ -30,7 +30,7 @@ Xq_b xr xr erep gnd npn13G2 Nx=1
 Xq_rep crep vtd erep gnd npn13G2 Nx=10  $ 1:8 of the tail
 Xr_rep erep gnd gnd rppd w=7.5u l=2.35u b=0  $ 91 ohm, 8 times the tail resistor
 Xr_crep vcc crep gnd rppd w=1u l=3.8u b=0  $ 1.05k, keeps the replica out of saturation at ss_hot
-Xc_td vtd xa cap_cmim w=13u l=13u  $ 0.25 pF miller, crossing below the supply resonance, and qa's feed slews vtd up in 1 ns
+Xc_td vtd xa cap_cmim w=10u l=10u  $ 0.15 pF miller, crossing below the supply resonance at every corner
 Xr_bl vtd gnd gnd rhigh w=1u l=222u b=0  $ 300k, holds the tail off on feed leakage when iref is zero
 
 * beta share
@@ -40,9 +40,9 @@ Xq_s cs xr gnd gnd npn13G2 Nx=7 m=2
 Xq_cs vcc vcc cs gnd npn13G2 Nx=10  $ diode load, no miller gain at xr and vcb near 0.3 V, clear of avalanche
 
 * sink reference
-Xm_fc cb pg vcc vcc sg13_hv_pmos w=19.2u l=0.5u ng=2 as=3.8p ad=3.8p ps=21u pd=21u  $ 80 uA
-Xq_cd cb cb ecd gnd npn13G2 Nx=2  $ 40 uA an emitter
-Xr_cd ecd gnd gnd rppd w=1u l=1.81u b=0  $ 540 ohm
+Xm_fc cb pg vcc vcc sg13_hv_pmos w=38.4u l=0.5u ng=4 as=7.7p ad=7.7p ps=41u pd=41u  $ 160 uA, so the sinks' base current takes little of it
+Xq_cd cb cb ecd gnd npn13G2 Nx=4  $ 40 uA an emitter
+Xr_cd ecd gnd gnd rppd w=1u l=0.77u b=0  $ 270 ohm
 Xc_cb cb gnd cap_cmim w=8u l=8u  $ 0.1 pF, small so that the feed lifts cb within 2 ns at enable
 
 * low range, a copy of the sink reference takes 40 uA of qa's feed
@@ -50,15 +50,22 @@ Xq_st vtd cb est gnd npn13G2 Nx=1
 Xr_st est sw gnd rppd w=1u l=3.4u b=0  $ 950 ohm, about 130 ohm more in the switch
 Xm_st sw lo gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=28u pd=28u
 
-* cascode and driver base levels, filtered drops below vcc
-* the sink copies the sink reference at equal density, so the drops hold over temperature. its 1 mA
-* lets 520 ohm set vbd, so the input coupling caps and the tap decap follow vbd within a few ns
-Xr_pu vcc vf gnd rppd w=8u l=2.04u b=0  $ 75 ohm
-Xc_f vf gnd cap_cmim w=115u l=115u  $ 20 pF, keeps the supply's ring under drive out of vcd
-Xr_pf vf vcd gnd rppd w=8u l=2.04u b=0  $ 75 ohm, 0.15 V from vcc with the one above
-Xr_b vcd vbd gnd rppd w=4u l=7.73u b=0  $ 520 ohm
-Xq_bs vbd cb ebs gnd npn13G2 Nx=5 m=5  $ 1 mA
-Xr_bs ebs gnd gnd rppd w=6u l=0.72u b=0  $ 43 ohm, the reference's 540 ohm over 12.5
+* cascode base level, a filtered drop below vcc
+* the sinks copy the sink reference at equal density, so the drops hold over temperature
+Xr_pu vcc vf gnd rppd w=4u l=3.58u b=0  $ 250 ohm
+Xc_f vf gnd cap_cmim w=73u l=73u  $ 8 pF, keeps the supply's ring under drive out of vcd
+Xr_pf vf vcd gnd rppd w=4u l=3.58u b=0  $ 250 ohm, 0.16 V from vcc with the one above
+Xq_cs2 vcd cb ecs gnd npn13G2 Nx=8  $ 320 uA
+Xr_cs ecs gnd gnd rppd w=2u l=0.77u b=0  $ 135 ohm
+
+* driver base level, 0.67 V below vcc
+* the termination, its coupling caps and the tap decap hang on vbd, so its own 1.6 mA chain of 420 ohm
+* moves them within about 2 ns at enable
+Xr_bu vcc vg gnd rppd w=4u l=1.27u b=0  $ 100 ohm
+Xc_g vg gnd cap_cmim w=82u l=82u  $ 10 pF, supply filter
+Xr_bd vg vbd gnd rppd w=4u l=4.65u b=0  $ 320 ohm
+Xq_bs vbd cb ebs gnd npn13G2 Nx=8 m=5  $ 1.6 mA
+Xr_bs ebs gnd gnd rppd w=8u l=0.56u b=0  $ 27 ohm
 
 * wire loads
 Xw_vtd vtd gnd cparasitic c=10f
@@ -68,6 +75,7 @@ Xw_cb cb gnd cparasitic c=5f
 Xw_xr xr gnd cparasitic c=5f
 Xw_erep erep gnd cparasitic c=5f
 Xw_vf vf gnd cparasitic c=5f
+Xw_vg vg gnd cparasitic c=5f
 .ends
 
 .subckt pa_bias_output vcc gnd pg lo vbo_a vbo_b vco
@@ -79,8 +87,8 @@ Xr_ba ba vbo_a gnd rppd w=1u l=22.9u b=0  $ 6k, the ballast times 60 emitters
 Xq_ha vcc xa vbo_a gnd npn13G2 Nx=10 m=2  $ 25 uA an emitter keeps the reference stack under 1.75 V at ss_cold
 Xr_la vbo_a gnd gnd rppd w=2u l=11.8u b=0  $ 1.6k, 0.5 mA standing current sets the helper's 50 ohm
 * the feed alone charges xa at enable, so its compensation is small and vbo_a carries no decap
-Xc_xa xa za cap_cmim w=16.3u l=16.3u  $ 0.4 pF
-Xr_za za gnd gnd rppd w=1u l=6.6u b=0  $ 2k
+Xc_xa xa za cap_cmim w=11.5u l=11.5u  $ 0.2 pF
+Xr_za za gnd gnd rppd w=1u l=15.1u b=0  $ 4k
 Xr_xa xa gnd gnd rhigh w=0.5u l=345u b=0  $ 1M takes the feed's leakage with iref off, so the helper stays off
 
 * segment b reference, 1:80 of the array
@@ -92,8 +100,8 @@ Xq_rb xb bb gnd gnd npn13G2 Nx=1
 Xr_bb bb vbo_b gnd rppd w=1u l=22.9u b=0  $ 6k, the ballast times 40 emitters
 Xq_hb vcc xb vbo_b gnd npn13G2 Nx=10 m=2
 Xr_lb vbo_b gnd gnd rppd w=2u l=11.8u b=0  $ 1.6k, also the pull-down of vbo_b in the low range
-Xc_xb xb zb cap_cmim w=16.3u l=16.3u
-Xr_zb zb gnd gnd rppd w=1u l=6.6u b=0
+Xc_xb xb zb cap_cmim w=11.5u l=11.5u
+Xr_zb zb gnd gnd rppd w=1u l=15.1u b=0
 Xr_xb xb gnd gnd rhigh w=0.5u l=345u b=0
 
 * cascode base reference, a vbe multiplier fed from vcc

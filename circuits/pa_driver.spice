@@ -2,8 +2,8 @@
 
 * input coupling
 * the termination's caps charge from vbd, so they are kept to what the match at 6 GHz needs
-Xcinp inp termp cap_cmim w=31.6u l=31.6u  $ 1.5 pF, -j18 ohm at 6 GHz
-Xcinn inn termn cap_cmim w=31.6u l=31.6u
+Xcinp inp termp cap_cmim w=25.8u l=25.8u  $ 1 pF, -j27 ohm at 6 GHz
+Xcinn inn termn cap_cmim w=25.8u l=25.8u
 
 * tapped termination to a decoupled centre, 100 ohm differential
 * the bases sit at 0.35 of the termination voltage, 0.14 V peak at the +5 dBm drive,
@@ -12,7 +12,7 @@ Xrtap_p termp basep gnd rppd w=8u l=0.731u b=0  $ 32.5 ohm
 Xrtap_n termn basen gnd rppd w=8u l=0.731u b=0
 Xrt_p basep vbt gnd rppd w=20u l=1.077u b=0  $ 17.5 ohm
 Xrt_n basen vbt gnd rppd w=20u l=1.077u b=0
-Xcvbt vbt vbtret gnd cap_rfcmim w=32u l=32u wfeed=10u  $ 1.5 pF, common-mode ground for the bases
+Xcvbt vbt vbtret gnd cap_rfcmim w=18.3u l=18.3u wfeed=10u  $ 0.5 pF, common-mode ground for the bases
 Lvbtret vbtret gnd 30p  $ ground return estimate
 Xrvbt vbd vbt gnd rppd w=2u l=0.5u b=0  $ 100 ohm keeps the decap off the bias
 

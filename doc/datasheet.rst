@@ -1,12 +1,24 @@
 Broadband X-band power amplifier, IHP SG13G2
 ============================================
 
-The macro amplifies a differential signal from the on-chip upconverter into a 50 ohm antenna port from 6 to
-12 GHz. A cascode class-A driver with emitter degeneration feeds a coupled-resonator inter-stage network and a
-pseudo-differential npn13G2 cascode output stage in deep class-AB. A transformer-based third-order bandpass
-network combines the two halves, converts them to single-ended and matches 50 ohm over the octave, with the
-transformer's leakage and magnetizing inductances absorbed into the match. The transformer and the coils are
-lumped models outside the drawn core (transformer Q 12 and coupling 0.75 at 9 GHz, coils Q 15).
+The macro amplifies a differential signal from the on-chip upconverter into a 50 ohm antenna port, with two power
+ranges set by a static pin. The specification's target is 14 dBm saturated from 6 to 12 GHz at +5 dBm of drive,
+available from a 100 ohm differential source. The rows pout_6g and pout_12g of the results table (output power at 6
+and at 12 GHz, +5 dBm drive, high range) hold the band edges to that target.
+
+The driver is an emitter-coupled npn13G2 pair on a tail current source, under a cascode with damped, decoupled
+bases. At the +5 dBm drive the pair is fully switched, so the differential current that it passes on is its tail
+current, and the tail, proportional to absolute temperature, bounds the drive. An inter-stage bandpass of two
+capacitively coupled resonators, loaded with rppd for a low Q, turns that current into the output stage's base
+swing, and its transimpedance rises toward 12 GHz under drive. The output stage is a pseudo-differential npn13G2
+cascode in deep class-AB, built as segment A (60% of the emitters) and segment B (40%), with each half of each
+segment a separate device. Its bases sit on beta-helper bias through small rppd ballasts, and one cascode base
+reference, vco, holds the cascode bases of both segments through small damping resistors. A transformer-based
+third-order bandpass combines the two halves, converts them to single-ended and matches 50 ohm over the octave, with
+the transformer's leakage and magnetizing inductances absorbed into the match. The collectors' second harmonic and
+common mode are terminated on chip at the balun's centre tap, and the supply entry carries a decap and a damper. The
+transformer and the coils are lumped models outside the drawn core (transformer Q 12 and coupling 0.75 at 9 GHz,
+coils Q 15), with a winding loss that grows with frequency.
 
 Ports
 -----
@@ -22,31 +34,180 @@ Ports
      - Differential RF input, AC coupled inside, 100 ohm differential termination
    * - out
      - output
-     - Single-ended RF output, 50 ohm, DC grounded through the output coil
+     - Single-ended RF output, 50 ohm, DC grounded through the output shunt coil
    * - vcc
      - supply
-     - 1.9 to 2.1 V, fed through at most 0.3 nH and 0.2 ohm
+     - 1.9 to 2.1 V, fed through 0 to 0.5 nH in series with 0.2 ohm. The harmonic terminations and the
+       decoupling are on chip and designed for any feed in that range.
    * - gnd
      - supply
      - Ground and substrate, one net
    * - iref
      - input
-     - 100 uA sunk from the pin (95 to 105 uA), the macro is off at zero
+     - Reference current of 100 uA sunk from the pin (95 to 105 uA), at the gate and drain of a PMOS diode to
+       vcc. The PA is off when iref is zero.
    * - hi
      - input
-     - Range select in the vcc domain, high for the high range, gate input only
+     - Static range select in the vcc domain, vcc for the high range and 0 V for the low range. A gate input
+       with no DC current.
 
 Operation
 ---------
 
-In the high range both output segments are biased at about 1.5 mA per Nx=10 device. In the low range the bias
-block cuts segment B's reference current at its source, vbo_b falls to ground through a weak pull-down, and
-segment B conducts nothing, while its cascode bases stay at their reference. The output stage bases are fed
-through 18k of ballast per device. Under drive the rectified base current drops across the ballast and moves the
-stage toward class C, which limits its current at the +5 dBm drive.
+High range
+~~~~~~~~~~
+
+Both output segments are biased and the driver's tail runs at its full current. The output stage idles in deep
+class-AB, and its mean current rises with the drive until the tail bounds it. The balun presents the fundamental
+load to the collectors, and their harmonics are terminated on chip to keep the collector waveform close to a sine
+and its peak near twice vcc less the knee.
+
+Low range
+~~~~~~~~~
+
+With hi at 0 V, an inverter in the bias block raises its low-range line. An NMOS then pulls the base of segment B's
+beta helper to ground and takes the reference feed, which cuts segment B at its reference. The reference and the
+helper carry nothing, vbo_b rests at ground on the helper's bleed, and segment B's common-emitter devices are off.
+Segment B's cascode bases stay on vco, and its cascodes still share the collector swing. The driver's tail is also
+scaled down, through a switched copy of the sink reference that takes part of the tail reference's feed, so the
+output stage gets less drive as well as fewer devices. The cut of segment B makes most of the step between the
+ranges. The rows range_step and range_pdc_ratio judge that step and the low range's DC power, and vbo_b_lo judges
+segment B's base bias under drive. No bench switches hi under drive.
+
+Enable
+~~~~~~
+
+The PA is enabled by iref, and vcc and the drive may already be present when iref steps on. While iref is zero, a
+250k from vcc to the iref pin holds the PMOS mirror off, and bleeds hold the driver's tail and the output helpers
+off. With no return path for the vco multiplier, vco rests at vcc through its feed resistor and its decaps, and vcd
+rests near vcc. The cascode bases are therefore high and at low impedance before the output bases come up. The
+mirror gates are short-channel devices that iref slews to conduction within a few ns, and the helper loops carry a
+small compensation capacitor that the reference feeds charge quickly. The bias comes up within about 12 ns of the
+step at tt. That figure comes from a copy of the enable bench at tt on the schematic, recorded in the design note
+Output bias slow to come up after enable (doc/notes/output_bias_enable.rst). The enable bench steps iref on at 1 ns
+with vcc and the +5 dBm drive present, and the rows enable_pout and enable_vce_peak judge it.
+
+Power-up
+~~~~~~~~
+
+The PA also starts from zero supply. No circuit file holds a .nodeset or .ic. The powerup bench ramps vcc from
+zero over 10 ns with the range pin following it and the reference sink connected, its output saturating near
+ground while vcc is low, and applies the drive at 40 ns. The rows powerup and powerup_tt judge the output power.
+
+Drive from the first cycle
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drive may start at full amplitude on its first cycle, and no envelope ramp is needed. The output bias is
+designed for a time constant under 1 ns (the ballasts and the helpers' output resistance against the coupling
+capacitors), and the tail bounds the drive. A burst that starts at +5 dBm therefore meets the same output stage as a
+slow ramp. Every driven bench starts its drive in that way, and the peak collector-emitter and collector-base
+voltages are taken over the whole run, the start included. What still moves after a burst start is the HBTs'
+self-heating, whose time constant in the kit's model is about 5.5 ns. The settling test of the driven benches
+compares output power and DC power over two windows three such time constants apart.
+
+Bias
+----
+
+pa_bias turns iref into every bias of the macro. iref flows in an hv PMOS diode whose gate line drives the PMOS
+feeds of all the reference branches at one current density. Apart from that mirror, the range inverter and the
+range switches, the block is built of HBTs, resistors and capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Feeds
+     - Set by
+   * - vtd
+     - base of the driver's tail
+     - the tail reference loop, the tail being an 8:1 copy of its replica
+   * - vcd
+     - driver cascode bases, through 20 ohm each
+     - vcc less a filtered drop, on a sink copied from the sink reference
+   * - vbd
+     - driver bases, through the centre of the tapped input termination
+     - a fixed drop below vcd, on the same sink
+   * - vbo_a
+     - segment A bases, through 100 ohm per half
+     - beta-helper mirror on a reference at 1:120 of segment A
+   * - vbo_b
+     - segment B bases, through 150 ohm per half
+     - beta-helper mirror on a reference at 1:80 of segment B, held at ground in the low range
+   * - vco
+     - cascode bases of both segments, through 4 ohm (A) or 6 ohm (B) per half
+     - Vbe multiplier fed from vcc through 270 ohm, returned through a switch on vbo_a
+
+References
+~~~~~~~~~~
+
+In the tail reference two HBTs, qa and qb, run from feeds in a fixed ratio at a current density ratio of 8. The loop
+through vtd holds their Vbe difference, Vt ln 8, across the emitter resistor of a replica, and the tail copies the
+replica. The tail current is therefore proportional to absolute temperature and hardly depends on iref. The tail
+resistor is the same rppd as the inter-stage loading, so the base swing at the output stage is a resistor ratio
+times Vt and follows what the stage needs over temperature. A further HBT draws its base current from qb's feed and
+lengthens the Vbe step where the current gain is low, at the slow corner and hot, where the output stage needs more
+drive.
+
+The sink reference is one Vbe and an emitter resistor on a PMOS feed. The sink that sets vcd and vbd copies it at
+equal current density, and both drops below vcc hold over temperature. The drop to vcd passes two rppd with a MIM
+capacitor between them, which keeps the supply's ring out of the driver's cascode bases.
+
+Each output segment has a beta-helper mirror. Its reference HBT runs at the array's current density, from a feed
+sized for the segment's ratio with 10% added for the reference's self-heating, and its base returns to vbo through
+the ballast times the emitters that it stands for. A helper HBT drives vbo and carries a standing bleed. The
+quiescent current of each segment is set by iref through the mirror ratio. vco sits near 1.4 Vbe, which holds the
+common-emitter collectors near 0.4 Vbe over temperature. The multiplier's standing current supplies the cascode base
+current under drive, and the multiplier sinks whatever the cascodes return.
+
+Loops and headroom
+~~~~~~~~~~~~~~~~~~
+
+Four loops set the bias: the tail reference, the two output helpers and the vco multiplier. The loops bench breaks
+each loop at a resistor terminal with a Tian probe and takes its phase margin in both ranges, segment B's helper in
+the high range only, since the low range holds it off. The row loop_margin judges the least margin of them all.
+
+The reference branches leave their PMOS feeds the least room at 1.9 V and -40 C, where Vbe is largest against the
+supply, and the rows bias_headroom and bias_headroom_drv judge the drain-source voltage left there. Under drive the
+row stack_headroom judges the driver stack's margin to the saturation edge of its HBTs, and bias_excursion_hi the
+movement of vco and vcd.
+
+Supply
+------
+
+vcc feeds four branches on chip. At the supply entry pa_balun holds a decap and a damper of 2 ohm in series with 40
+pF. The balun's centre tap is fed through a 0.45 nH coil and held by its tap decaps and a damper of 5 ohm in series
+with 50 pF. The inter-stage network's centre tap is fed through 10 ohm and holds a separate decap, apart from the
+balun's tap, and the balun's tap coil keeps the collectors' common-mode current out of vcc, where it would reach the
+driver. The bias block takes vcc directly and filters the levels that it hands to the cascode bases.
+
+With 0.5 nH of supply feed the decoupling is designed to resonate below 6 GHz at a Q near 1. Smaller feeds move
+the resonance up at a lower impedance, and the damper is sized to keep its Q near 1 for feeds down to 0.05 nH. The
+zcm bench finds the lowest resonance and its Q with 0.5 nH of feed for the rows supply_resonance and supply_q. The
+design note Supply resonance with the inter-stage tap (doc/notes/balun_supply_damper.rst) tabulates both at the
+four corners from ``signoff sim signoff/pa.toml zcm``, and against the feed from a scratch copy of that bench, on
+the schematic.
+
+The collectors' second harmonic is common mode and returns through the balun's centre tap. Two series resonances
+terminate it. The tap decaps resonate with the windings' common-mode inductance near 13 GHz, and the 270 fF across
+the primary, drawn as two 540 fF capacitors whose midpoint returns to ground through 58 pH, resonates near 20 GHz
+while the differential load sees only the 270 fF. The tap coil hides the supply feed above a few GHz. The
+termination is designed to hold the common-mode impedance under 5 ohm per side from 12 to 24 GHz, the second
+harmonics of the band edges, for any feed from 0 to 0.5 nH. The zcm bench measures it at feeds of 0, 0.1, 0.3 and
+0.5 nH for the row zcm_max, and the design note Second-harmonic termination of the balun
+(doc/notes/balun_harmonic_termination.rst) tabulates it at the four corners from ``signoff sim signoff/pa.toml
+zcm`` on the schematic.
+
+The kick benches inject current kicks into vcc on the macro side of the feed, into the inter-stage tap, into the
+collectors in both modes and into both cascode base nets, undriven and in both ranges, and the rows kick_hi and
+kick_lo judge the ring-down. Under drive the row cm_ratio_hi bounds the collectors' common mode against their
+differential swing at 9 GHz. Benches feed vcc through 0.3 nH and 0.2 ohm unless a row sets another feed. The rows
+vce_peak_feed_0 and vce_peak_feed_05 run at 0 and 0.5 nH, and ``make feeds`` runs sp_hi and kick_hi at 0.05, 0.1
+and 0.2 nH.
 
 Results
 -------
+
+The tables below are copied from the last whole sign-off by ``make readme``.
 
 .. results: generated by doc/tables.py, do not edit
 
@@ -360,7 +521,8 @@ Driven benches at each corner, from the posts of the same run:
 .. figure:: plots/sp_hi.png
 
    Mixed-mode gain, input match and stability of the high range at tt, from ``make plots``
-   (``signoff sim signoff/pa.toml sp_hi --corner tt``, schematic).
+   (``signoff sim signoff/pa.toml sp_hi --corner tt``, schematic). The plot in the tree was drawn from the first
+   cut's schematic, before the present driver, output bias and balun termination, and ``make plots`` redraws it.
 
-Every figure above comes from the schematic netlists. No block is drawn yet, so no figure comes from an
-extracted layout, and the behavioural model is not built yet.
+Every figure in this datasheet comes from the schematic netlists. No block is drawn yet, so no figure comes from an
+extracted layout, and the behavioural model is not built yet. Both stand in signoff/pending.

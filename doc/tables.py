@@ -38,30 +38,42 @@ def rst_table(markdown):
     return "\n".join(out)
 
 
-DRIVEN = ("lsig_hi", "lsig_lo", "powerup")
+DRIVEN = ("lsig_hi", "lsig_lo", "powerup", "enable")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 COLUMNS = ("pout_dbm", "pae_pct", "pdc_mw", "vce_peak_v")
 
 
+def runs(spec_folder, bench):
+    """Run folders of one bench in corner order, each corner's plain run first and its variants after it."""
+    folder = spec_folder / bench
+    names = sorted(path.name for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+    ordered = []
+    for corner in CORNERS:
+        ordered += [name for name in names if name == corner]
+        ordered += [name for name in names if name.startswith(corner + "_") and "sample" not in name]
+    return ordered
+
+
 def driven_table(spec_folder):
-    lines = ["| Bench | Corner | Pout (dBm) | PAE (%) | Pdc (mW) | Peak Vce (V) | Settled |", "|---|---|---|---|---|---|---|"]
+    lines = ["| Bench | Run | Pout (dBm) | PAE (%) | Pdc (mW) | Peak Vce (V) | Settled |", "|---|---|---|---|---|---|---|"]
     for bench in DRIVEN:
-        for corner in CORNERS:
-            log = spec_folder / bench / corner / "post.log"
+        for name in runs(spec_folder, bench):
+            log = spec_folder / bench / name / "post.log"
+            label = name.replace("_f0_", " f0=").replace("_lfeed_", " lfeed=")
             if not log.is_file():
-                lines.append(f"| {bench} | {corner} | | | | | no run |")
+                lines.append(f"| {bench} | {label} | | | | | no post |")
                 continue
             text = log.read_text()
             values = dict(line.split(" = ", 1) for line in text.splitlines() if " = " in line)
             cells = " | ".join(values.get(name, "").strip() for name in COLUMNS)
-            lines.append(f"| {bench} | {corner} | {cells} | {'no' if 'moved' in text else 'yes'} |")
+            lines.append(f"| {bench} | {label} | {cells} | {'no' if 'moved' in text else 'yes'} |")
     return "\n".join(lines)
 
 
 def main():
     table_path, command = pathlib.Path(sys.argv[1]), sys.argv[2]
     driven = driven_table(table_path.parent)
-    table = table_path.read_text().strip() + "\n\nDriven benches at each corner, from the posts of the same run:\n\n" + driven
+    table = table_path.read_text().strip() + "\n\nDriven benches, each run of the same sign-off from its post (corner, then the frequency or supply feed where a row sets one):\n\n" + driven
     note = f"From `{command}`, schematic netlists of every block, at the corners that each row names."
     readme = pathlib.Path("README.md")
     readme.write_text(splice(readme.read_text(), START, STOP, f"{note}\n\n{table}"))

@@ -37,5 +37,23 @@ Supply ring at vcd
 Under the burst start the supply rings at its resonance near 0.65 GHz, the feed against the balun's damper, and
 vcd followed vcc through its 500 ohm. At ff_cold with 0.3 nH of feed the lsig_hi bench (``signoff sim``,
 schematic) read a vcd excursion of 23.5 mV, over the 20 mV row, most of it in the first ring after the start.
-The 500 ohm is now two 250 ohm rppd with 4 pF of cap_cmim to ground between them, a pole near 160 MHz. The same
+The 500 ohm is now two 250 ohm rppd with 8 pF of cap_cmim to ground between them, a pole near 160 MHz. The same
 run reads 12.9 mV, and vcd still settles 13 mV below its undriven level, which is the sag of vcc itself.
+
+Separate chain for vbd
+----------------------
+
+With vbd hung 0.52 V below vcd on 1.72k, the input coupling caps (3.8 pF each) and the 5.4 pF tap decap charged
+through that resistor, about 13 pF in all, a time constant near 22 ns. In the powerup bench at tt (``signoff sim
+signoff/pa.toml powerup --corner tt``, schematic) vbd had reached only 1.10 V of its 1.31 V at 62 ns, and the
+output power still moved by 0.096 dB over the settling window. In the enable bench vbd started from vcc, and the
+300 uA sink took about 30 ns to discharge the same caps.
+
+vbd now has its own chain from vcc: 100 ohm, a 10 pF filter cap, 320 ohm, and a 1.6 mA sink that copies the sink
+reference at equal density, so vbd sits 0.67 V below vcc as before. vcd keeps its two 250 ohm rppd and 8 pF,
+with its own 320 uA sink for the 0.16 V drop. The coupling caps are 1 pF and the tap decap 0.5 pF. The sink
+reference runs at 160 uA, so that the 48 sink emitters' base current takes little of it. The bias bench at the
+four corners (``signoff sim signoff/pa.toml bias``, schematic) reads vbd at 1.341, 1.221, 1.226 and 1.471 V at
+tt, ss_hot, ss_cold and ff_cold, within 14 mV of the former levels, and vcd at 1.832, 1.721, 1.731 and
+1.941 V. The least input match from 6 to 12 GHz became -10.3 dB at ff_cold (sp_hi, same corners), against the
+-8 dB of the stretch row.

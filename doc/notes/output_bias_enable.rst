@@ -38,3 +38,6 @@ vbo_a reaches 0.78 V 12.6 ns after the step (27.6 ns on the former bias), and vc
 1.6 V with iref off, and the feeds carry little current until the gate is within about 0.2 V of its final level.
 The driven enable bench at tt (development configuration of the tree of the time) shows the same timing for
 vbo_a and vco.
+
+The compensation has since been halved to 0.2 pF with 4k, and the mirror gates shortened, for the timing in
+Bias at enable.
