@@ -45,10 +45,11 @@ Xq_cd cb cb ecd gnd npn13G2 Nx=4  $ 40 uA an emitter
 Xr_cd ecd gnd gnd rppd w=1u l=0.77u b=0  $ 270 ohm
 Xc_cb cb gnd cap_cmim w=8u l=8u  $ 0.1 pF, small so that the feed lifts cb within 2 ns at enable
 
-* low range, a copy of the sink reference takes 40 uA of qa's feed
-Xq_st vtd cb est gnd npn13G2 Nx=1
-Xr_st est sw gnd rppd w=1u l=3.4u b=0  $ 950 ohm, about 130 ohm more in the switch
-Xm_st sw lo gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=28u pd=28u
+* low range, a copy of the sink reference takes 80 uA of qa's feed
+* qa then runs at 5.9 times qb's density, and the tail falls to about 0.85 of its high-range value
+Xq_st vtd cb est gnd npn13G2 Nx=2
+Xr_st est sw gnd rppd w=1u l=1.56u b=0  $ 475 ohm, about 65 ohm more in the switch
+Xm_st sw lo gnd gnd sg13_hv_nmos w=40u l=0.5u ng=8 as=13.6p ad=13.6p ps=56u pd=56u
 
 * cascode base level, a filtered drop below vcc
 * the sinks copy the sink reference at equal density, so the drops hold over temperature

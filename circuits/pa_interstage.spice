@@ -4,6 +4,11 @@
 Xlfp inp tap gnd coil l=0.8n q=15  $ shunt arm of the step-up to the driver
 Xlfn inn tap gnd coil l=0.8n q=15
 
+* loading for a low q, across the feed coils
+* the same rppd as the driver's tail resistor, so the base swing tracks the tail over the corners
+Xrap inp tap gnd rppd w=4u l=2.47u b=0  $ 178 ohm, sets the transimpedance
+Xran inn tap gnd rppd w=4u l=2.47u b=0
+
 * centre tap decap and feed
 * the feed keeps this tap apart from the balun's, whose shared node closed a common-mode loop.
 * the decap is large enough that, seen from vcc through the feed, it damps the supply feed
@@ -13,16 +18,14 @@ Lret tapret gnd 30p  $ ground return estimate
 Xrfeed vcc tap gnd rppd w=20u l=0.5u b=0  $ 10 ohm, 60 mV at the driver current
 
 * series coupling
-Xccp inp outp cap_cmim w=18.4u l=18.4u  $ 0.51 pF, series arm of the step-up
-Xccn inn outn cap_cmim w=18.4u l=18.4u
+Xccp inp outp cap_cmim w=15.5u l=15.5u  $ 0.36 pF, series arm of the step-up
+Xccn inn outn cap_cmim w=15.5u l=15.5u
 
 * output shunt coil, centre tap grounded
-Xlop outp gnd gnd coil l=0.28n q=15  $ resonates the output stage input near 10 GHz, base swing rising toward 12 GHz under drive
-Xlon outn gnd gnd coil l=0.28n q=15
-
-* loading for a low q
-Xrlp outp gnd gnd rppd w=6u l=0.98u b=0  $ 54 ohm, with the ballast sets the transimpedance
-Xrln outn gnd gnd rppd w=6u l=0.98u b=0
+* with the loading on the collector side, this coil and the series cap set the upper edge with the
+* output stage's input capacitance, so the mim corner moves the band less
+Xlop outp gnd gnd coil l=0.52n q=15
+Xlon outn gnd gnd coil l=0.52n q=15
 
 * wire loads
 Xwip inp gnd cparasitic c=10f

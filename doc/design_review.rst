@@ -57,8 +57,8 @@ Review of the plan
      - high
      - The balun transformer is fitted for a real part near 44 ohm differential at the collectors from 6 to 11
        GHz, its primary resonating the collector capacitance together with the 270 fF placed across it.
-     - ``psat_hi`` and ``pae_hi``, binding at ss_hot and ss_cold, ``pout_6g`` and ``pout_12g`` (lsig_hi at
-       ss_hot), ``vce_peak_hi``, ``vce_peak_6g`` and ``vce_peak_12g`` (lsig_hi at ff_cold)
+     - ``psat_hi`` and ``pae_hi``, binding at ss_hot and ss_cold, ``pout_6g`` (lsig_hi at ff_cold) and ``pout_12g``
+       (lsig_hi at ss_hot and ss_cold), ``vce_peak_hi``, ``vce_peak_6g`` and ``vce_peak_12g`` (lsig_hi at ff_cold)
    * - 5
      - Gain falls by 3 to 4 dB from tt to ss_hot (lower gm at 85 C, both bandpass networks 5% low), more than the
        2 dB allowed.
@@ -178,7 +178,7 @@ Review of the first cut and of the revised plan
      - The inter-stage network's output coils resonate the output stage input near 10 GHz, so the base swing
        under drive rises toward 12 GHz, and the PTAT tail gives more drive at ss_hot (finding 22). Own rows drive
        lsig_hi at 6 and 12 GHz.
-     - ``pout_6g`` and ``pout_12g`` (lsig_hi at ss_hot), ``vce_peak_6g`` and ``vce_peak_12g`` (lsig_hi at
+     - ``pout_6g`` (lsig_hi at ff_cold) and ``pout_12g`` (lsig_hi at ss_hot and ss_cold), ``vce_peak_6g`` and ``vce_peak_12g`` (lsig_hi at
        ff_cold). PAE at the band edges is printed but has no row.
    * - 16
      - Six bias feedback loops of the first cut had no loop-gain run and no row, and their printed step responses
@@ -196,7 +196,7 @@ Review of the first cut and of the revised plan
      - The circuit files hold no .nodeset or .ic. Bleeds hold the mirrors and the helpers off while iref is zero.
        The enable bench has vcc and the +5 dBm drive present from the start and steps iref on at 1 ns, and the
        bias bench also runs with iref held off.
-     - ``enable_pout`` (enable at ss_hot), ``enable_vce_peak`` (enable at ff_cold), ``powerup``, ``powerup_tt``
+     - ``enable_pout`` (enable at ss_cold), ``enable_vce_peak`` (enable at ff_cold), ``powerup``, ``powerup_tt``
        (powerup at tt). No test checks the circuit files for .nodeset or .ic.
    * - 18
      - An lsig run of the first cut cost 3.3 to 3.6 CPU minutes at tt and 5.9 at ff_cold, powerup 14 to 19, and
@@ -238,7 +238,7 @@ Review of the first cut and of the revised plan
        rppd, vcd sits 0.15 V below vcc and vbd a fixed drop below vcd. The headroom is judged against the
        saturation edge of the kit's npn13G2 at the bench temperature, the forward base-collector voltage at which
        the model loses 1% of its collector current.
-     - ``stack_headroom`` (lsig_hi at ss_cold)
+     - ``stack_headroom`` (lsig_hi at every corner)
    * - 22
      - A drive flat over the band leaves no window. 14 dBm at ss_hot needs at least 0.093 V of base swing, 3.5 V
        at ff_cold allows at most 0.119 V (2.2 dB more), and a tail that follows iref gives ff_cold a further 0.87
@@ -249,7 +249,7 @@ Review of the first cut and of the revised plan
        tail resistor is the same rppd as the inter-stage loading, and a further HBT adds to the step where the
        current gain is low. The window over corners, 6 to 12 GHz and both ends of iref is tabulated in the note
        Drive window of the output stage.
-     - ``pout_6g`` and ``pout_12g`` (lsig_hi at ss_hot), ``vce_peak_6g`` and ``vce_peak_12g`` (lsig_hi at
+     - ``pout_6g`` (lsig_hi at ff_cold) and ``pout_12g`` (lsig_hi at ss_hot and ss_cold), ``vce_peak_6g`` and ``vce_peak_12g`` (lsig_hi at
        ff_cold), ``psat_hi``, ``vce_peak_hi``
    * - 23
      - A single series resonance of the tap decap near 17 GHz leaves 0.71 of the bare winding's reactance at 12

@@ -51,3 +51,17 @@ ff_cold    19.2              12.9             6.3        0.53
 
 At ff_cold the high-range run of the range bench drifts by 0.078 dB between its two windows, so the range rows
 there are not measured, although the figures are printed.
+
+Low-range tail after the inter-stage change
+-------------------------------------------
+
+The inter-stage network now loads the collector side (see Base swing at the band edges), which gives the output
+stage more swing in the middle of the band. With the 40 uA copy the range bench (``signoff sim signoff/pa.toml
+range``, from ``make own-corners``, schematic) read 13.2 dBm in the low range at tt against 17.9 dBm in the high
+range, and a low-range DC power of 0.619 of the high range's, over the 0.6 that range_pdc_ratio allows.
+
+The copy is now two emitters with 475 ohm and a 40 um switch, so it takes about 80 uA, qa runs at 5.9 times qb's
+density, and the low-range tail is about 0.85 of the high-range tail. The lsig_lo bench (``signoff sim signoff/pa.toml lsig_lo``
+at tt and ss_cold, schematic) reads 12.1 dBm and 110 mW at tt, 0.56 of the 196 mW that lsig_hi draws there, and
+9.6 dBm at ss_cold. A 120 uA copy gave a ratio of 0.50 and a step of 7.2 dB at tt (range bench),
+but would have left psat_lo at ss_cold near 8.3 dBm by the same scaling, so it was not kept.

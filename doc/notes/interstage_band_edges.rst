@@ -43,3 +43,31 @@ ff_cold    55           84           94            13.2         19.2         18.
 
 At ff_cold the swing at 6 GHz is 34% below that at 9 GHz, which holds the peak collector-emitter voltage at 6
 GHz to 2.84 V, but the output power there is 13.2 dBm. The 14 dBm rows at the band edges are at ss_hot only.
+
+Loading on the collector side
+-----------------------------
+
+With the bias of Bias at enable, the band edges at the passive corners came apart (``signoff sim
+signoff/pa.toml lsig_hi`` at each corner, schematic): 12.2 dBm at 6 GHz at ff_cold, where the MIM caps are 10%
+small and the lower skirt moves up, and 13.8 dBm at 12 GHz at ss_cold, where they are 10% large. The 6 GHz rows
+had been run at ss_hot only, which is the wrong end for the lower edge.
+
+The 54 ohm loading at the output node is gone. 178 ohm of rppd now sits across each collector feed coil, where
+it carries no DC, the series caps are 0.36 pF and the output coils 0.52 nH, so the output coil and the series cap
+set the upper edge together with the output stage's input capacitance, and the loading flattens the middle of
+the band. A scratch search over candidate networks in private decks of the whole amplifier found the same
+element values with rhigh in place of the rppd, whose corner spread favours the slow corner. The rppd keeps the
+loading matched to the tail's resistor, so the base swing does not follow the resistor corner. From ``make
+own-corners`` (schematic, 0.3 nH feed):
+
+=========  ===========  ===========  ============  =================
+Corner     6 GHz (dBm)  9 GHz (dBm)  12 GHz (dBm)  Peak Vce (V)
+=========  ===========  ===========  ============  =================
+tt         16.56        17.91        17.36         2.93
+ss_hot     15.80        16.80        14.72         2.65
+ss_cold    14.88        15.74        14.03         2.64
+ff_cold    14.94        19.21        18.72         3.34 (3.36 at 0 nH)
+=========  ===========  ===========  ============  =================
+
+pout_6g runs at ff_cold and pout_12g at both slow corners. The 12 GHz edge at ss_cold keeps 0.03 dB, and the DC
+power at tt rose to 196 mW against the 200 mW of pdc_hi, so neither edge can take more drive from the tail.
