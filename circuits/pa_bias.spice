@@ -59,12 +59,12 @@ Xr_pf vf vcd gnd rppd w=4u l=3.58u b=0  $ 250 ohm, 0.16 V from vcc with the one 
 Xq_cs2 vcd cb ecs gnd npn13G2 Nx=8  $ 320 uA
 Xr_cs ecs gnd gnd rppd w=2u l=0.77u b=0  $ 135 ohm
 
-* driver base level, 0.67 V below vcc
-* the termination, its coupling caps and the tap decap hang on vbd, so its own 1.6 mA chain of 420 ohm
+* driver base level, 0.72 V below vcc
+* the termination, its coupling caps and the tap decap hang on vbd, so its own 1.6 mA chain of 450 ohm
 * moves them within about 2 ns at enable
 Xr_bu vcc vg gnd rppd w=4u l=1.27u b=0  $ 100 ohm
 Xc_g vg gnd cap_cmim w=82u l=82u  $ 10 pF, supply filter
-Xr_bd vg vbd gnd rppd w=4u l=4.65u b=0  $ 320 ohm
+Xr_bd vg vbd gnd rppd w=4u l=5.12u b=0  $ 350 ohm
 Xq_bs vbd cb ebs gnd npn13G2 Nx=8 m=5  $ 1.6 mA
 Xr_bs ebs gnd gnd rppd w=8u l=0.56u b=0  $ 27 ohm
 

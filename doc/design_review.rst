@@ -197,7 +197,7 @@ Review of the first cut and of the revised plan
        The enable bench has vcc and the +5 dBm drive present from the start and steps iref on at 1 ns, and the
        bias bench also runs with iref held off.
      - ``enable_pout`` (enable at ss_cold), ``enable_vce_peak`` (enable at ff_cold), ``powerup``, ``powerup_tt``
-       (powerup at tt). No test checks the circuit files for .nodeset or .ic.
+       (powerup at tt), and ``tests/test_circuits.py``, which fails on a .nodeset or .ic card in any circuit file.
    * - 18
      - An lsig run of the first cut cost 3.3 to 3.6 CPU minutes at tt and 5.9 at ff_cold, powerup 14 to 19, and
        CI 146 to 184 CPU minutes in all. reltol has to stay at 1e-4, since 1e-3 moves Pout by 0.2 dB. The bias
@@ -207,7 +207,8 @@ Review of the first cut and of the revised plan
      - The bias is built mostly of HBTs and rppd, with few hv MOS. Driven runs last 25 ns, since the output bias
        time constant is now under 1 ns, and powerup takes a 50 ps maximum step. reltol stays at 1e-4. Own rows
        run in CI at their binding corner only.
-     - CPU tally printed by ``.ci/run``, against 60 CPU minutes. The CPU item is listed in ``signoff/pending``.
+     - CPU tally printed by ``.ci/run``, against 45 CPU minutes for pa.toml. The CPU item is listed in
+       ``signoff/pending``.
    * - 19
      - The lumped coils and the transformer held their series resistance at its 9 GHz value, so Q rose with
        frequency to about 45 at 27 GHz, and the harmonic terminations that bound the peak Vce looked better than
@@ -217,7 +218,9 @@ Review of the first cut and of the revised plan
        inductance in series with two parallel R-L sections, whose resistance grows in proportion to frequency. Q
        holds near its stated value from 6 to 27 GHz, and the DC resistance is 0.26 of the 9 GHz resistance.
      - every bench through ``circuits/passives.spice``, in particular ``zcm_max``, the mu rows and the vce_peak
-       rows. No row or test checks the model's Q over frequency.
+       rows, and ``tests/test_passives.py``, which holds the coil model's Q within 2% of 15 from 6 to 27 GHz
+       and its DC resistance below the 9 GHz resistance. The transformer's windings use the same ladder and
+       have no test of their own.
    * - 20
      - The first cut's block benches held the neighbouring nets with ideal and controlled sources, so the limit
        of the reference sink never showed at block level.

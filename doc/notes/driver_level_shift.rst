@@ -49,11 +49,16 @@ signoff/pa.toml powerup --corner tt``, schematic) vbd had reached only 1.10 V of
 output power still moved by 0.096 dB over the settling window. In the enable bench vbd started from vcc, and the
 300 uA sink took about 30 ns to discharge the same caps.
 
-vbd now has its own chain from vcc: 100 ohm, a 10 pF filter cap, 320 ohm, and a 1.6 mA sink that copies the sink
-reference at equal density, so vbd sits 0.67 V below vcc as before. vcd keeps its two 250 ohm rppd and 8 pF,
-with its own 320 uA sink for the 0.16 V drop. The coupling caps are 1 pF and the tap decap 0.5 pF. The sink
-reference runs at 160 uA, so that the 48 sink emitters' base current takes little of it. The bias bench at the
-four corners (``signoff sim signoff/pa.toml bias``, schematic) reads vbd at 1.341, 1.221, 1.226 and 1.471 V at
-tt, ss_hot, ss_cold and ff_cold, within 14 mV of the former levels, and vcd at 1.832, 1.721, 1.731 and
-1.941 V. The least input match from 6 to 12 GHz became -10.3 dB at ff_cold (sp_hi, same corners), against the
--8 dB of the stretch row.
+vbd now has its own chain from vcc: 100 ohm, a 10 pF filter cap, 350 ohm, and a 1.6 mA sink that copies the
+sink reference at equal density. vcd keeps its two 250 ohm rppd and 8 pF, with its own 320 uA sink for the 0.16
+V drop. The coupling caps are 1 pF and the tap decap 0.5 pF. The sink reference runs at 160 uA, so that the 48
+sink emitters' base current takes little of it. The least input match from 6 to 12 GHz became -10.3 dB at
+ff_cold (``signoff sim signoff/pa.toml sp_hi``, schematic), against the -8 dB of the stretch row.
+
+The chain first dropped 0.67 V to vbd, as the former one did, but vcd, with its own sink, then sat 16 mV lower
+at ss_hot and vbd 13 mV higher. With the inter-stage loaded on the collector side, the pair then kept only 0.065
+V from the saturation edge at ss_hot (``make own-corners``, lsig_hi, schematic), while the tail kept 0.23 V. The
+drop is now 0.72 V (350 ohm). The lsig_hi bench (``signoff sim signoff/pa.toml lsig_hi``, tt and ss_hot,
+schematic) reads a stack headroom of 0.177 V at tt and 0.114 V at ss_hot, and the bias bench (same command with
+the bias bench, four corners) reads vbd at 1.294, 1.172, 1.178 and 1.428 V and vcd at 1.832, 1.721, 1.731 and
+1.941 V at tt, ss_hot, ss_cold and ff_cold.
