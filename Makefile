@@ -33,7 +33,7 @@ OWN_BENCHES := lsig_hi range enable
 own-corners: setup
 	signoff sim $(CONFIG) $(OWN_BENCHES) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/own_corners \
 		> build/own_corners.log || true
-	{ printf '# Own rows at every corner\n\nFrom `make own-corners`, schematic netlists. CI runs each of these rows at its binding corner only.\n\n'; \
+	{ printf '# Own rows at every corner\n\nFrom `make own-corners`, schematic netlists. CI runs each of these rows at its binding corner only. Rows that the specification states at one corner (pdc_hi at tt) are shown here at every corner as well.\n\n'; \
 		cat build/own_corners/spec/table.md; } > doc/own_corners.md
 
 # sp_hi and kick_hi at interior supply feeds, where a large decap can resonate in band

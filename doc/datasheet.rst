@@ -82,10 +82,11 @@ The PA is enabled by iref, and vcc and the drive may already be present when ire
 off. With no return path for the vco multiplier, vco rests at vcc through its feed resistor and its decaps, and vcd
 rests near vcc. The cascode bases are therefore high and at low impedance before the output bases come up. The
 mirror gates are short-channel devices that iref slews to conduction within a few ns, and the helper loops carry a
-small compensation capacitor that the reference feeds charge quickly. The bias comes up within about 12 ns of the
-step at tt. That figure comes from a copy of the enable bench at tt on the schematic, recorded in the design note
-Output bias slow to come up after enable (doc/notes/output_bias_enable.rst). The enable bench steps iref on at 1 ns
-with vcc and the +5 dBm drive present, and the rows enable_pout and enable_vce_peak judge it.
+small compensation capacitor that the reference feeds charge quickly. The output power is within 0.3 dB of its final value about 9.5 ns after the step at tt, and the bias block's own HBTs then
+warm up with an 11 ns tail that moves the output power by 0.1 to 0.2 dB (design note Bias at enable,
+doc/notes/bias_enable.rst, from the enable bench at tt on the schematic). The enable bench steps iref on at 1 ns
+with vcc and the +5 dBm drive present and runs 40 ns. The rows enable_pout and enable_vce_peak judge it, and
+both stand unmet in signoff/pending because that tail leaves the runs unsettled at their binding corners.
 
 Power-up
 ~~~~~~~~

@@ -62,11 +62,16 @@ Length   Result                                          Output power, settling 
 40 ns    the same circuit, longer run                    ss_hot 16.04 dBm and ff_cold 19.65 dBm (3.45 V)
                                                          met; tt -0.068 dB and ss_cold -0.085 dB over the
                                                          window
+40 ns    inter-stage loaded on the collector side, vbd   ss_hot 16.81 dBm met; tt -0.052 dB (17.92 dBm),
+         0.72 V below vcc (``make own-corners``)         ss_cold -0.072 dB (15.76 dBm), ff_cold -0.056 dB
+                                                         (19.23 dBm, 3.38 V) over the window
 =======  ==============================================  =================================================
 
 The enable bench now runs 40 ns. At ss_cold, the corner that binds enable_pout, the output power at the end of
-the run is 14.45 dBm and still falling by about 0.01 dB a ns, so the row is listed as unmet in signoff/pending.
-A 40 ns run costs 1.8 to 3.0 CPU minutes, over the 1.5 minutes that a driven run is allowed. What would end
+the run is 15.76 dBm, above the row's 14 dBm, but still falling, and at ff_cold, the corner that binds
+enable_vce_peak, the peak Vce over the whole run is 3.38 V, under the row's 3.5 V, with the output power still
+moving. Both rows are listed as unmet in signoff/pending, since an unsettled run gives no figure. A 40 ns run
+costs 1.8 to 3.0 CPU minutes, over the 1.5 minutes that a driven run is allowed. What would end
 the tail is an output bias that depends less on vbo_a, which is also what the mismatch runs ask for (output
 power from 14.1 to 16.9 dBm over five mismatch samples at ss_hot, from ``signoff sim`` with the lsig_hi bench,
 schematic, before the changes above).

@@ -130,11 +130,12 @@ and the low range's DC power. No bench switches hi under drive.
 
 The PA is enabled by iref, and vcc and the drive may already be present when iref steps on. While iref is zero,
 bleeds hold the mirrors, the driver's tail and the output helpers off, and vco rests at vcc through its feed
-resistor. The cascode bases are therefore held high and at low impedance before the output bases come up. The bias
-comes up within about 12 ns of the step at tt. That figure comes from a copy of the enable bench at tt on the
-schematic, recorded in the design note Output bias slow to come up after enable (doc/notes/output_bias_enable.rst).
-The rows enable_pout and enable_vce_peak judge the output power and the peak stress through the enable step with
-the drive present.
+resistor. The cascode bases are therefore held high and at low impedance before the output bases come up. The output power
+is within 0.3 dB of its final value about 9.5 ns after the step at tt, and the bias block's own HBTs then
+warm up with an 11 ns tail that moves the output power by 0.1 to 0.2 dB (design note Bias at enable,
+doc/notes/bias_enable.rst, from the enable bench at tt on the schematic). The enable bench steps iref on at 1 ns
+with vcc and the +5 dBm drive present and runs 40 ns. The rows enable_pout and enable_vce_peak judge it, and
+both stand unmet in signoff/pending because that tail leaves the runs unsettled at their binding corners.
 
 The PA also starts from zero supply. No circuit file holds a .nodeset or .ic. The powerup bench ramps vcc from zero
 over 10 ns, with the range pin following it and the reference sink present, and applies the drive at 40 ns (rows
