@@ -58,7 +58,7 @@ Review of the plan
      - The balun transformer is fitted for a real part near 44 ohm differential at the collectors from 6 to 11
        GHz, its primary resonating the collector capacitance together with the 270 fF placed across it.
      - ``psat_hi`` and ``pae_hi``, binding at ss_hot and ss_cold, ``pout_6g`` (lsig_hi at ff_cold) and ``pout_12g``
-       (lsig_hi at ss_hot and ss_cold), ``vce_peak_hi``, ``vce_peak_6g`` and ``vce_peak_12g`` (lsig_hi at ff_cold)
+       (lsig_hi at ss_cold), ``vce_peak_hi``, ``vce_peak_6g`` and ``vce_peak_12g`` (lsig_hi at ff_cold)
    * - 5
      - Gain falls by 3 to 4 dB from tt to ss_hot (lower gm at 85 C, both bandpass networks 5% low), more than the
        2 dB allowed.
@@ -178,7 +178,7 @@ Review of the first cut and of the revised plan
      - The inter-stage network's output coils resonate the output stage input near 10 GHz, so the base swing
        under drive rises toward 12 GHz, and the PTAT tail gives more drive at ss_hot (finding 22). Own rows drive
        lsig_hi at 6 and 12 GHz.
-     - ``pout_6g`` (lsig_hi at ff_cold) and ``pout_12g`` (lsig_hi at ss_hot and ss_cold), ``vce_peak_6g`` and ``vce_peak_12g`` (lsig_hi at
+     - ``pout_6g`` (lsig_hi at ff_cold) and ``pout_12g`` (lsig_hi at ss_cold), ``vce_peak_6g`` and ``vce_peak_12g`` (lsig_hi at
        ff_cold). PAE at the band edges is printed but has no row.
    * - 16
      - Six bias feedback loops of the first cut had no loop-gain run and no row, and their printed step responses
@@ -252,7 +252,7 @@ Review of the first cut and of the revised plan
        tail resistor is the same rppd as the inter-stage loading, and a further HBT adds to the step where the
        current gain is low. The window over corners, 6 to 12 GHz and both ends of iref is tabulated in the note
        Drive window of the output stage.
-     - ``pout_6g`` (lsig_hi at ff_cold) and ``pout_12g`` (lsig_hi at ss_hot and ss_cold), ``vce_peak_6g`` and ``vce_peak_12g`` (lsig_hi at
+     - ``pout_6g`` (lsig_hi at ff_cold) and ``pout_12g`` (lsig_hi at ss_cold), ``vce_peak_6g`` and ``vce_peak_12g`` (lsig_hi at
        ff_cold), ``psat_hi``, ``vce_peak_hi``
    * - 23
      - A single series resonance of the tap decap near 17 GHz leaves 0.71 of the bare winding's reactance at 12

@@ -69,5 +69,5 @@ ss_cold    14.88        15.74        14.03         2.64
 ff_cold    14.94        19.21        18.72         3.34 (3.36 at 0 nH)
 =========  ===========  ===========  ============  =================
 
-pout_6g runs at ff_cold and pout_12g at both slow corners. The 12 GHz edge at ss_cold keeps 0.03 dB, and the DC
+pout_6g runs at ff_cold and pout_12g at ss_cold, 0.7 dB below ss_hot. The 12 GHz edge at ss_cold keeps 0.03 dB, and the DC
 power at tt rose to 196 mW against the 200 mW of pdc_hi, so neither edge can take more drive from the tail.
