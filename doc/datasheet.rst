@@ -227,116 +227,116 @@ From ``make signoff``, schematic netlists of every block, at the corners that ea
      - Status
    * - Small-signal gain, 6 to 12 GHz, high range
      - at least 15
-     - 21.483
+     - 16.355
      - dB
      - ss_hot
-     - 21.483
-     - 26.187
+     - 16.355
+     - 20.328
      - met on the schematic
    * - Psat at 9 GHz, +5 dBm drive, high range
      - at least 14
-     - 
+     - 15.741
      - dBm
-     - 
-     - 
-     - 
-     - not measured
+     - ss_cold
+     - 15.741
+     - 19.209
+     - met on the schematic
    * - Psat at 9 GHz, +5 dBm drive, low range
      - at least 8
-     - 
+     - 9.6501
      - dBm
-     - 
-     - 
-     - 
-     - not measured
+     - ss_cold
+     - 9.6501
+     - 13.423
+     - met on the schematic
    * - PAE at 9 GHz, +5 dBm drive, high range
      - at least 15
-     - 
+     - 23.741
      - %
-     - 
-     - 
-     - 
-     - not measured
+     - ss_cold
+     - 23.741
+     - 34.946
+     - met on the schematic
    * - Stability mu above 1, 0.1 to 30 GHz, differential input, high range
      - at least 1
-     - 1.0344
+     - 1.0669
      - 
-     - ss_cold
-     - 1.0344
-     - 1.0464
+     - tt
+     - 1.0669
+     - 1.0669
      - met on the schematic
    * - Stability mu above 1, 0.1 to 30 GHz, common-mode input, high range
      - at least 1
-     - 1.0343
+     - 1.0669
      - 
-     - ss_cold
-     - 1.0343
-     - 1.0461
+     - tt
+     - 1.0669
+     - 1.0669
      - met on the schematic
    * - Stability mu above 1, 0.1 to 30 GHz, differential input, low range
      - at least 1
-     - 1.0361
+     - 1.0669
      - 
-     - ss_cold
-     - 1.0361
-     - 1.0514
+     - tt
+     - 1.0669
+     - 1.0669
      - met on the schematic
    * - Stability mu above 1, 0.1 to 30 GHz, common-mode input, low range
      - at least 1
-     - 1.036
+     - 1.0669
      - 
-     - ss_cold
-     - 1.036
-     - 1.0512
+     - tt
+     - 1.0669
+     - 1.0669
      - met on the schematic
    * - Peak collector-emitter voltage of every output HBT, +5 dBm drive, high range
      - at most 3.5
-     - 
+     - 3.3385
      - V
-     - 
-     - 
-     - 
-     - not measured
+     - ff_cold
+     - 2.6458
+     - 3.3385
+     - met on the schematic
    * - Peak collector-emitter voltage of every output HBT, +5 dBm drive, low range
      - at most 3.5
-     - 
+     - 2.5169
      - V
-     - 
-     - 
-     - 
-     - not measured
+     - ff_cold
+     - 2.076
+     - 2.5169
+     - met on the schematic
    * - Peak collector-emitter voltage of every output HBT with mismatch, +5 dBm drive, high range
      - at most 3.5
-     - 2.912
+     - 3.0928
      - V
-     - tt sample 2
-     - 2.802
-     - 2.912
+     - tt sample 1
+     - 2.8112
+     - 3.0928
      - met on the schematic
    * - DC power at the +5 dBm drive, high range
      - at most 200
-     - 181.57
+     - 196.02
      - mW
      - tt
-     - 181.57
-     - 181.57
+     - 196.02
+     - 196.02
      - met on the schematic
    * - Whole PA from power-up, output power at 9 GHz, +5 dBm drive, high range, typical
      - at least 14
-     - 17.171
+     - 17.908
      - dBm
      - tt
-     - 17.171
-     - 17.171
+     - 17.908
+     - 17.908
      - met on the schematic
    * - Whole PA from power-up, output power at 9 GHz, +5 dBm drive, high range
      - at least 14
-     - 
+     - 15.743
      - dBm
-     - 
-     - 
-     - 
-     - not measured
+     - ss_cold
+     - 15.743
+     - 19.211
+     - met on the schematic
    * - Behavioural model against the transistors, output power at the +5 dBm drive
      - at most 0.5
      - 
@@ -347,86 +347,238 @@ From ``make signoff``, schematic netlists of every block, at the corners that ea
      - not measured
    * - Input reflection to 100 ohms differential, 6 to 12 GHz
      - at most -8
-     - -15.926
+     - -10.341
      - dB
-     - ss_hot
-     - -18.337
-     - -15.926
+     - ff_cold
+     - -12.171
+     - -10.341
      - met on the schematic (stretch)
    * - Lower 3 dB edge of the small-signal gain
      - at most 5
-     - 8.556
+     - 7.491
      - GHz
-     - tt
-     - 8.193
-     - 8.556
+     - ss_cold
+     - 5.541
+     - 7.491
      - missed on the schematic (stretch)
    * - Upper 3 dB edge of the small-signal gain
      - at least 13
-     - 11.631
+     - 12.159
      - GHz
      - ss_hot
-     - 11.631
-     - 13.867
+     - 12.159
+     - 13.93
      - missed on the schematic (stretch)
    * - Driver mean collector current at the +5 dBm drive over its quiescent current, high range
      - at most 1.5
+     - 0.9814
      - 
-     - 
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 0.969
+     - 0.9814
+     - met on the schematic
    * - Segment B base bias in the low range, driven
      - at most 0.1
-     - 
+     - -0
      - V
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - -0
+     - -0
+     - met on the schematic
    * - Ring-down after current kicks into the centre taps, collectors and cascode bases, high range
      - at most -6
-     - -22.09
+     - -45.09
      - dB
      - ff_cold
-     - -23.66
-     - -22.09
+     - -46.55
+     - -45.09
      - met on the schematic
    * - Ring-down after current kicks into the centre taps, collectors and cascode bases, low range
      - at most -6
-     - -22.6
+     - -45.12
      - dB
      - ff_cold
-     - -24.07
-     - -22.6
+     - -46.45
+     - -45.12
      - met on the schematic
    * - Drain-source voltage left to the PMOS feeds of the output reference branches
      - at least 0.15
-     - 0.19206
+     - 0.19664
      - V
      - ss_cold
-     - 0.19206
-     - 0.43717
+     - 0.19664
+     - 0.43921
      - met on the schematic
    * - Drain-source voltage left to the PMOS feed of the driver reference branch
      - at least 0.15
-     - 0.46642
+     - 1.0044
+     - V
+     - ss_cold
+     - 1.0044
+     - 1.2168
+     - met on the schematic
+   * - Collector common mode over differential at 9 GHz, driven, high range
+     - at most 0.05
+     - 0.0059
+     - 
+     - ff_cold
+     - 0.0047
+     - 0.0059
+     - met on the schematic
+   * - Largest excursion of the vco and vcd one-cycle mean under the +5 dBm drive, high range
+     - at most 20
+     - 13.385
+     - mV
+     - ff_cold
+     - 8.4093
+     - 13.385
+     - met on the schematic
+   * - Peak collector-base voltage of every output HBT (the kit's vbc_max), +5 dBm drive, high range
+     - at most 5.1
+     - 2.6004
+     - V
+     - ff_cold
+     - 1.8732
+     - 2.6004
+     - met on the schematic
+   * - Peak collector-base voltage of every output HBT (the kit's vbc_max), +5 dBm drive, low range
+     - at most 5.1
+     - 1.7482
+     - V
+     - ff_cold
+     - 1.2783
+     - 1.7482
+     - met on the schematic
+   * - Driver stack headroom, the saturation edge at the bench temperature less the largest forward base-collector voltage of tail, pair and cascode, settled
+     - at least 0.1
+     - 0.1137
      - V
      - ss_hot
-     - 0.46642
-     - 0.79195
+     - 0.1137
+     - 0.2201
+     - met on the schematic
+   * - Output power at 6 GHz, +5 dBm drive, high range
+     - at least 14
+     - 14.93
+     - dBm
+     - ff_cold f0=6000000000.0
+     - 14.93
+     - 14.93
+     - met on the schematic
+   * - Output power at 12 GHz, +5 dBm drive, high range
+     - at least 14
+     - 14.029
+     - dBm
+     - ss_cold f0=12000000000.0
+     - 14.029
+     - 14.029
+     - met on the schematic
+   * - Peak collector-emitter voltage of every output HBT at 6 GHz, +5 dBm drive, high range
+     - at most 3.5
+     - 2.7819
+     - V
+     - ff_cold f0=6000000000.0
+     - 2.7819
+     - 2.7819
+     - met on the schematic
+   * - Peak collector-emitter voltage of every output HBT at 12 GHz, +5 dBm drive, high range
+     - at most 3.5
+     - 3.2872
+     - V
+     - ff_cold f0=12000000000.0
+     - 3.2872
+     - 3.2872
+     - met on the schematic
+   * - Peak collector-emitter voltage of every output HBT with no supply feed inductance, +5 dBm drive, high range
+     - at most 3.5
+     - 3.3645
+     - V
+     - ff_cold lfeed=0
+     - 3.3645
+     - 3.3645
+     - met on the schematic
+   * - Peak collector-emitter voltage of every output HBT with 0.5 nH of supply feed, +5 dBm drive, high range
+     - at most 3.5
+     - 3.3521
+     - V
+     - ff_cold lfeed=5e-10
+     - 3.3521
+     - 3.3521
+     - met on the schematic
+   * - High range over low range output power at the +5 dBm drive
+     - at least 4
+     - 5.7859
+     - dB
+     - ff_cold
+     - 5.7859
+     - 5.7859
+     - met on the schematic
+   * - Low-range DC power over high-range DC power at the +5 dBm drive
+     - at most 0.6
+     - 0.5617
+     - 
+     - tt
+     - 0.5617
+     - 0.5617
+     - met on the schematic
+   * - Output power after enable by iref with the drive present, 9 GHz, high range
+     - at least 14
+     - 
+     - dBm
+     - 
+     - 
+     - 
+     - not measured
+   * - Peak collector-emitter voltage of every output HBT through enable by iref with the drive present
+     - at most 3.5
+     - 
+     - V
+     - 
+     - 
+     - 
+     - not measured
+   * - Collector common-mode impedance per side, 12 to 24 GHz, supply feed 0 to 0.5 nH
+     - at most 5
+     - 4.4554
+     - ohm
+     - ff_cold
+     - 4.1857
+     - 4.4554
+     - met on the schematic
+   * - Lowest resonance of the impedance into vcc with 0.5 nH of supply feed
+     - at most 6
+     - 0.693
+     - GHz
+     - ff_cold
+     - 0.6694
+     - 0.693
+     - met on the schematic
+   * - Q of the lowest resonance into vcc with 0.5 nH of supply feed
+     - at most 2
+     - 0.6057
+     - 
+     - ss_hot
+     - 0.5819
+     - 0.6057
+     - met on the schematic
+   * - Least phase margin of the bias loops, both ranges
+     - at least 45
+     - 60.37
+     - deg
+     - ff_cold
+     - 60.37
+     - 73.82
      - met on the schematic
 
 
-Driven benches at each corner, from the posts of the same run:
+Driven benches, each run of the same sign-off from its post (corner, then the frequency or supply feed where a row sets one):
 
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Corner
+     - Run
      - Pout (dBm)
      - PAE (%)
      - Pdc (mW)
@@ -434,87 +586,136 @@ Driven benches at each corner, from the posts of the same run:
      - Settled
    * - lsig_hi
      - tt
-     - 17.178
-     - 27.01
-     - 181.57
-     - 2.855
+     - 17.9071
+     - 29.8946
+     - 196.0176
+     - 2.9286
      - yes
    * - lsig_hi
      - ss_hot
-     - 14.733
-     - 20.33
-     - 130.73
-     - 2.527
+     - 16.8036
+     - 25.7641
+     - 173.6527
+     - 2.6567
      - yes
    * - lsig_hi
      - ss_cold
-     - 16.049
-     - 25.48
-     - 145.62
-     - 2.691
-     - no
+     - 15.7413
+     - 23.7405
+     - 144.6752
+     - 2.6458
+     - yes
+   * - lsig_hi
+     - ss_cold f0=12000000000.0
+     - 14.0286
+     - 15.1057
+     - 146.4514
+     - 2.4101
+     - yes
    * - lsig_hi
      - ff_cold
-     - 19.843
-     - 28.66
-     - 325.50
-     - 6.455
-     - no
+     - 19.2092
+     - 34.9456
+     - 229.4734
+     - 3.3385
+     - yes
+   * - lsig_hi
+     - ff_cold f0=12000000000.0
+     - 18.7203
+     - 28.5041
+     - 250.1969
+     - 3.2872
+     - yes
+   * - lsig_hi
+     - ff_cold f0=6000000000.0
+     - 14.9295
+     - 15.9581
+     - 175.1545
+     - 2.7819
+     - yes
+   * - lsig_hi
+     - ff_cold lfeed=0
+     - 19.2058
+     - 34.9365
+     - 229.3458
+     - 3.3645
+     - yes
+   * - lsig_hi
+     - ff_cold lfeed=5e-10
+     - 19.2092
+     - 34.9454
+     - 229.4741
+     - 3.3521
+     - yes
    * - lsig_lo
      - tt
-     - 14.718
-     - 18.79
-     - 140.91
-     - 2.553
-     - no
+     - 12.1506
+     - 12.0304
+     - 110.1030
+     - 2.3352
+     - yes
    * - lsig_lo
      - ss_hot
-     - 9.949
-     - 7.75
-     - 86.70
-     - 2.196
+     - 11.0721
+     - 9.8261
+     - 98.0839
+     - 2.1408
      - yes
    * - lsig_lo
      - ss_cold
-     - 11.711
-     - 12.03
-     - 97.01
-     - 2.424
-     - no
+     - 9.6501
+     - 7.6038
+     - 79.7450
+     - 2.0760
+     - yes
    * - lsig_lo
      - ff_cold
-     - 18.100
-     - 27.16
-     - 226.08
-     - 3.757
+     - 13.4233
+     - 15.0795
+     - 124.8921
+     - 2.5169
      - yes
    * - powerup
      - tt
-     - 17.171
-     - 26.99
-     - 181.46
-     - 2.852
+     - 17.9084
+     - 29.8987
+     - 196.0502
+     - 2.9313
      - yes
    * - powerup
      - ss_hot
-     - 14.750
-     - 20.39
-     - 130.93
-     - 2.518
+     - 16.8042
+     - 25.7658
+     - 173.6664
+     - 2.6576
      - yes
    * - powerup
      - ss_cold
-     - 16.023
-     - 25.31
-     - 145.67
-     - 2.599
-     - no
+     - 15.7435
+     - 23.7476
+     - 144.7107
+     - 2.6479
+     - yes
    * - powerup
      - ff_cold
-     - 19.828
-     - 28.68
-     - 324.07
-     - 6.228
+     - 19.2110
+     - 34.9494
+     - 229.5466
+     - 3.3445
+     - yes
+   * - enable
+     - ss_cold
+     - 15.7641
+     - 23.8162
+     - 145.0420
+     - 2.5216
+     - no
+   * - enable
+     - ff_cold
+     - 19.2285
+     - 34.9873
+     - 230.2587
+     - 3.3758
      - no
 
 .. end of results
