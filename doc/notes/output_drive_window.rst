@@ -64,3 +64,7 @@ collectors' harmonics are terminated on chip.
 
 The previous version of this note tabulated the first output stage, self-biased through 18k per device, whose
 window was set by its ballast.
+
+The inter-stage network has since been loaded on the collector side (see Base swing at the band edges), and the
+table above was not rerun with it. The band-edge output power and peak Vce of the whole amplifier with the present
+network are in doc/own_corners.md, from ``make own-corners``.
