@@ -205,8 +205,9 @@ Review of the first cut and of the revised plan
        of powerup capped the steps of its undriven start.
      - medium
      - The bias is built mostly of HBTs and rppd, with few hv MOS. Driven runs last 25 ns, since the output bias
-       time constant is now under 1 ns, and powerup takes a 50 ps maximum step. reltol stays at 1e-4. Own rows
-       run in CI at their binding corner only.
+       time constant is now under 1 ns, and powerup takes a 50 ps maximum step. reltol stays at 1e-4, and trtol
+       30 takes 40% fewer steps than the default for at most 0.01 dB. Own rows run in CI at their binding corner
+       only.
      - CPU tally printed by ``.ci/run``, against 45 CPU minutes for pa.toml. The CPU item is listed in
        ``signoff/pending``.
    * - 19

@@ -1,0 +1,80 @@
+Transient step control
+======================
+
+The driven transients run with ``reltol=1e-4``, ``method=trap`` and ``trtol=30``. trtol scales the truncation
+error that a step may carry before it is rejected. At the default of 7 a 25 ns lsig run takes about 1460 steps a
+ns, 27% of them rejected, far more than the 2 ps maximum step asks for. At 30 it takes 40% fewer steps and
+Newton iterations, and the driven figures move by at most 0.01 dB and 5 mV.
+
+Failure that led to it
+----------------------
+
+The sign-off of pa.toml tallied 48.8, 41.9, 32.1, 50.7 and 53.1 CPU minutes on fresh clones, against 45, and
+enable, powerup and range each took more than the 1.5 CPU minutes that a driven run is allowed. A 3 ns run of
+the lsig_hi deck with a second copy of every hv MOS of the bias block cost no more, within the machine's noise,
+than the circuit as it is, so the nine hv MOS left are no longer what sets the cost. The HBTs' charges set the step, and reltol has to
+stay at 1e-4 (1e-3 moves the output power by about 0.2 dB).
+
+Comparison
+----------
+
+The lsig_hi deck of the last sign-off run, rerun as plain ngspice with only trtol changed, four runs at once on
+the 8-core machine (schematic, 25 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, trtol
+     - Steps
+     - Iterations
+     - CPU (s)
+     - Pout (dBm)
+     - Pdc (mW)
+     - Peak Vce (V)
+   * - tt, 7
+     - 36497
+     - 128257
+     - 86
+     - 17.907
+     - 196.02
+     - 2.9286
+   * - tt, 15
+     - 29550
+     - 107393
+     - 79
+     - 17.905
+     - 196.02
+     - 2.9288
+   * - tt, 30
+     - 21437
+     - 80368
+     - 55
+     - 17.902
+     - 196.00
+     - 2.9278
+   * - tt, 60
+     - 13489
+     - 54210
+     - 42
+     - 17.898
+     - 195.97
+     - 2.9249
+   * - ff_cold, 7
+     - 42276
+     - 164489
+     - 90
+     - 19.209
+     - 229.47
+     - 3.3385
+   * - ff_cold, 30
+     - 23391
+     - 103270
+     - 61
+     - 19.203
+     - 229.34
+     - 3.3339
+
+At 60 the 2 ps maximum step sets nearly every step, and the peak Vce reads 4 mV low because the waveform's
+peak falls between samples. 30 keeps the error control in charge of the step. Between trtol 7 and 30 the cm ratio
+and the drift figures of the same runs did not move beyond their last digit, and the stack headroom and the vco
+and vcd excursion moved by at most 1.2 mV.

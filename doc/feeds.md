@@ -10,4 +10,4 @@ From `make feeds`, schematic netlists, with lfeed at 0.05e-9,0.1e-9,0.2e-9 H.
 | Input reflection to 100 ohms differential, 6 to 12 GHz | at most -8 | -10.341 | dB | ff_cold lfeed=5e-11 | -12.171 | -10.341 | met on the schematic (stretch) |
 | Lower 3 dB edge of the small-signal gain | at most 5 | 7.491 | GHz | ss_cold lfeed=5e-11 | 5.541 | 7.491 | missed on the schematic (stretch) |
 | Upper 3 dB edge of the small-signal gain | at least 13 | 12.159 | GHz | ss_hot lfeed=5e-11 | 12.159 | 13.93 | missed on the schematic (stretch) |
-| Ring-down after current kicks into the centre taps, collectors and cascode bases, high range | at most -6 | -45.09 | dB | ff_cold lfeed=1e-10 | -46.55 | -45.09 | met on the schematic |
+| Ring-down after current kicks into the centre taps, collectors and cascode bases, high range | at most -6 | -45.49 | dB | ff_cold lfeed=5e-11 | -46.82 | -45.49 | met on the schematic |
