@@ -235,11 +235,11 @@ From ``make signoff``, schematic netlists of every block, at the corners that ea
      - met on the schematic
    * - Psat at 9 GHz, +5 dBm drive, high range
      - at least 14
-     - 15.741
+     - 15.743
      - dBm
      - ss_cold
-     - 15.741
-     - 19.209
+     - 15.743
+     - 19.203
      - met on the schematic
    * - Psat at 9 GHz, +5 dBm drive, low range
      - at least 8
@@ -247,15 +247,15 @@ From ``make signoff``, schematic netlists of every block, at the corners that ea
      - dBm
      - ss_cold
      - 9.6501
-     - 13.423
+     - 13.414
      - met on the schematic
    * - PAE at 9 GHz, +5 dBm drive, high range
      - at least 15
-     - 23.741
+     - 23.739
      - %
      - ss_cold
-     - 23.741
-     - 34.946
+     - 23.739
+     - 34.914
      - met on the schematic
    * - Stability mu above 1, 0.1 to 30 GHz, differential input, high range
      - at least 1
@@ -291,51 +291,51 @@ From ``make signoff``, schematic netlists of every block, at the corners that ea
      - met on the schematic
    * - Peak collector-emitter voltage of every output HBT, +5 dBm drive, high range
      - at most 3.5
-     - 3.3385
+     - 3.3339
      - V
      - ff_cold
-     - 2.6458
-     - 3.3385
+     - 2.6424
+     - 3.3339
      - met on the schematic
    * - Peak collector-emitter voltage of every output HBT, +5 dBm drive, low range
      - at most 3.5
-     - 2.5169
+     - 2.5179
      - V
      - ff_cold
-     - 2.076
-     - 2.5169
+     - 2.0754
+     - 2.5179
      - met on the schematic
    * - Peak collector-emitter voltage of every output HBT with mismatch, +5 dBm drive, high range
      - at most 3.5
-     - 3.0928
+     - 3.0919
      - V
      - tt sample 1
-     - 2.8112
-     - 3.0928
+     - 2.8071
+     - 3.0919
      - met on the schematic
    * - DC power at the +5 dBm drive, high range
      - at most 200
-     - 196.02
+     - 196
      - mW
      - tt
-     - 196.02
-     - 196.02
+     - 196
+     - 196
      - met on the schematic
    * - Whole PA from power-up, output power at 9 GHz, +5 dBm drive, high range, typical
      - at least 14
-     - 17.908
+     - 17.903
      - dBm
      - tt
-     - 17.908
-     - 17.908
+     - 17.903
+     - 17.903
      - met on the schematic
    * - Whole PA from power-up, output power at 9 GHz, +5 dBm drive, high range
      - at least 14
-     - 15.743
+     - 15.745
      - dBm
      - ss_cold
-     - 15.743
-     - 19.211
+     - 15.745
+     - 19.205
      - met on the schematic
    * - Behavioural model against the transistors, output power at the +5 dBm drive
      - at most 0.5
@@ -387,19 +387,19 @@ From ``make signoff``, schematic netlists of every block, at the corners that ea
      - met on the schematic
    * - Ring-down after current kicks into the centre taps, collectors and cascode bases, high range
      - at most -6
-     - -45.09
+     - -45.41
      - dB
      - ff_cold
-     - -46.55
-     - -45.09
+     - -46.82
+     - -45.41
      - met on the schematic
    * - Ring-down after current kicks into the centre taps, collectors and cascode bases, low range
      - at most -6
-     - -45.12
+     - -45.51
      - dB
      - ff_cold
-     - -46.45
-     - -45.12
+     - -46.63
+     - -45.51
      - met on the schematic
    * - Drain-source voltage left to the PMOS feeds of the output reference branches
      - at least 0.15
@@ -427,35 +427,35 @@ From ``make signoff``, schematic netlists of every block, at the corners that ea
      - met on the schematic
    * - Largest excursion of the vco and vcd one-cycle mean under the +5 dBm drive, high range
      - at most 20
-     - 13.385
+     - 13.378
      - mV
      - ff_cold
-     - 8.4093
-     - 13.385
+     - 8.4256
+     - 13.378
      - met on the schematic
    * - Peak collector-base voltage of every output HBT (the kit's vbc_max), +5 dBm drive, high range
      - at most 5.1
-     - 2.6004
+     - 2.5983
      - V
      - ff_cold
-     - 1.8732
-     - 2.6004
+     - 1.8698
+     - 2.5983
      - met on the schematic
    * - Peak collector-base voltage of every output HBT (the kit's vbc_max), +5 dBm drive, low range
      - at most 5.1
-     - 1.7482
+     - 1.7495
      - V
      - ff_cold
-     - 1.2783
-     - 1.7482
+     - 1.2781
+     - 1.7495
      - met on the schematic
    * - Driver stack headroom, the saturation edge at the bench temperature less the largest forward base-collector voltage of tail, pair and cascode, settled
      - at least 0.1
-     - 0.1137
+     - 0.1129
      - V
      - ss_hot
-     - 0.1137
-     - 0.2201
+     - 0.1129
+     - 0.221
      - met on the schematic
    * - Output power at 6 GHz, +5 dBm drive, high range
      - at least 14
@@ -467,51 +467,51 @@ From ``make signoff``, schematic netlists of every block, at the corners that ea
      - met on the schematic
    * - Output power at 12 GHz, +5 dBm drive, high range
      - at least 14
-     - 14.029
+     - 14.009
      - dBm
      - ss_cold f0=12000000000.0
-     - 14.029
-     - 14.029
+     - 14.009
+     - 14.009
      - met on the schematic
    * - Peak collector-emitter voltage of every output HBT at 6 GHz, +5 dBm drive, high range
      - at most 3.5
-     - 2.7819
+     - 2.7826
      - V
      - ff_cold f0=6000000000.0
-     - 2.7819
-     - 2.7819
+     - 2.7826
+     - 2.7826
      - met on the schematic
    * - Peak collector-emitter voltage of every output HBT at 12 GHz, +5 dBm drive, high range
      - at most 3.5
-     - 3.2872
+     - 3.285
      - V
      - ff_cold f0=12000000000.0
-     - 3.2872
-     - 3.2872
+     - 3.285
+     - 3.285
      - met on the schematic
    * - Peak collector-emitter voltage of every output HBT with no supply feed inductance, +5 dBm drive, high range
      - at most 3.5
-     - 3.3645
+     - 3.3617
      - V
      - ff_cold lfeed=0
-     - 3.3645
-     - 3.3645
+     - 3.3617
+     - 3.3617
      - met on the schematic
    * - Peak collector-emitter voltage of every output HBT with 0.5 nH of supply feed, +5 dBm drive, high range
      - at most 3.5
-     - 3.3521
+     - 3.3509
      - V
      - ff_cold lfeed=5e-10
-     - 3.3521
-     - 3.3521
+     - 3.3509
+     - 3.3509
      - met on the schematic
    * - High range over low range output power at the +5 dBm drive
      - at least 4
-     - 5.7859
+     - 5.7895
      - dB
      - ff_cold
-     - 5.7859
-     - 5.7859
+     - 5.7895
+     - 5.7895
      - met on the schematic
    * - Low-range DC power over high-range DC power at the +5 dBm drive
      - at most 0.6
@@ -586,136 +586,136 @@ Driven benches, each run of the same sign-off from its post (corner, then the fr
      - Settled
    * - lsig_hi
      - tt
-     - 17.9071
-     - 29.8946
-     - 196.0176
-     - 2.9286
+     - 17.9024
+     - 29.8629
+     - 196.0015
+     - 2.9278
      - yes
    * - lsig_hi
      - ss_hot
-     - 16.8036
-     - 25.7641
-     - 173.6527
+     - 16.8147
+     - 25.7910
+     - 173.9503
      - 2.6567
      - yes
    * - lsig_hi
      - ss_cold
-     - 15.7413
-     - 23.7405
-     - 144.6752
-     - 2.6458
+     - 15.7427
+     - 23.7392
+     - 144.7314
+     - 2.6424
      - yes
    * - lsig_hi
      - ss_cold f0=12000000000.0
-     - 14.0286
-     - 15.1057
-     - 146.4514
-     - 2.4101
+     - 14.0090
+     - 15.0455
+     - 146.2795
+     - 2.4092
      - yes
    * - lsig_hi
      - ff_cold
-     - 19.2092
-     - 34.9456
-     - 229.4734
-     - 3.3385
+     - 19.2031
+     - 34.9142
+     - 229.3426
+     - 3.3339
      - yes
    * - lsig_hi
      - ff_cold f0=12000000000.0
-     - 18.7203
-     - 28.5041
-     - 250.1969
-     - 3.2872
+     - 18.7126
+     - 28.4434
+     - 250.2681
+     - 3.2850
      - yes
    * - lsig_hi
      - ff_cold f0=6000000000.0
-     - 14.9295
-     - 15.9581
-     - 175.1545
-     - 2.7819
+     - 14.9303
+     - 15.9588
+     - 175.1833
+     - 2.7826
      - yes
    * - lsig_hi
      - ff_cold lfeed=0
-     - 19.2058
-     - 34.9365
-     - 229.3458
-     - 3.3645
+     - 19.1998
+     - 34.9092
+     - 229.1948
+     - 3.3617
      - yes
    * - lsig_hi
      - ff_cold lfeed=5e-10
-     - 19.2092
-     - 34.9454
-     - 229.4741
-     - 3.3521
+     - 19.2033
+     - 34.9162
+     - 229.3396
+     - 3.3509
      - yes
    * - lsig_lo
      - tt
-     - 12.1506
-     - 12.0304
-     - 110.1030
-     - 2.3352
+     - 12.1464
+     - 12.0179
+     - 110.0862
+     - 2.3353
      - yes
    * - lsig_lo
      - ss_hot
-     - 11.0721
-     - 9.8261
-     - 98.0839
-     - 2.1408
+     - 11.0751
+     - 9.8294
+     - 98.1411
+     - 2.1389
      - yes
    * - lsig_lo
      - ss_cold
      - 9.6501
-     - 7.6038
-     - 79.7450
-     - 2.0760
+     - 7.6019
+     - 79.7644
+     - 2.0754
      - yes
    * - lsig_lo
      - ff_cold
-     - 13.4233
-     - 15.0795
-     - 124.8921
-     - 2.5169
+     - 13.4136
+     - 15.0478
+     - 124.8291
+     - 2.5179
      - yes
    * - powerup
      - tt
-     - 17.9084
-     - 29.8987
-     - 196.0502
-     - 2.9313
+     - 17.9030
+     - 29.8614
+     - 196.0392
+     - 2.9301
      - yes
    * - powerup
      - ss_hot
-     - 16.8042
-     - 25.7658
-     - 173.6664
-     - 2.6576
+     - 16.8183
+     - 25.8058
+     - 174.0043
+     - 2.6560
      - yes
    * - powerup
      - ss_cold
-     - 15.7435
-     - 23.7476
-     - 144.7107
-     - 2.6479
+     - 15.7454
+     - 23.7506
+     - 144.7622
+     - 2.6501
      - yes
    * - powerup
      - ff_cold
-     - 19.2110
-     - 34.9494
-     - 229.5466
-     - 3.3445
+     - 19.2049
+     - 34.9149
+     - 229.4384
+     - 3.3385
      - yes
    * - enable
      - ss_cold
-     - 15.7641
-     - 23.8162
-     - 145.0420
-     - 2.5216
+     - 15.7655
+     - 23.8154
+     - 145.1005
+     - 2.5207
      - no
    * - enable
      - ff_cold
-     - 19.2285
-     - 34.9873
-     - 230.2587
-     - 3.3758
+     - 19.2227
+     - 34.9549
+     - 230.1542
+     - 3.3719
      - no
 
 .. end of results

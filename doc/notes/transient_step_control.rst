@@ -78,3 +78,34 @@ At 60 the 2 ps maximum step sets nearly every step, and the peak Vce reads 4 mV 
 peak falls between samples. 30 keeps the error control in charge of the step. Between trtol 7 and 30 the cm ratio
 and the drift figures of the same runs did not move beyond their last digit, and the stack headroom and the vco
 and vcd excursion moved by at most 1.2 mV.
+
+Runs still over budget
+----------------------
+
+With trtol 30 the sign-off of pa.toml tallied 35.4 CPU minutes on a fresh clone (``.ci/run``, quiet machine).
+Each bench's deck from that run, rerun as plain ngspice four at a time, took the CPU below (schematic):
+
+=======================  ==========  ========================================
+Bench                    Corner      CPU (s)
+=======================  ==========  ========================================
+lsig_hi                  tt          60 to 63
+lsig_lo                  tt          65 to 68
+powerup                  tt          73 to 74
+enable                   tt          86
+range                    tt          121 for its two transients
+kick_hi, kick_lo         tt          21, 20
+bias, zcm                tt          6.4, 3.7
+sp_hi, sp_lo             tt          1.8, 3.4
+enable                   ff_cold     103
+lsig_hi at 12 GHz        ff_cold     101
+=======================  ==========  ========================================
+
+Two transients stay over the 1.5 CPU minutes that a driven run is allowed. The enable run lasts 40 ns because
+of the bias block's thermal tail (see Bias at enable), and at 12 GHz a 25 ns run holds a third more cycles than
+at 9 GHz. Attempts on these two runs:
+
+1. The redesign of the bias block to nine hv MOS and 25 ns driven runs, which took an lsig run at tt from 3.3
+   CPU minutes to about 1.
+2. trtol 30, above.
+3. trtol 45 and 60 on the same two decks: the 12 GHz run took 88 and 79 s and the enable run 93 s at 45, with
+   the output power 0.004 and 0.011 dB lower. The enable run stays over budget, so trtol stays at 30.
