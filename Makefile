@@ -5,7 +5,7 @@ BENCH ?= sp_hi
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: setup test signoff sim lock readme plots own-corners feeds crossings
+.PHONY: setup test signoff sim lock readme plots own-corners feeds crossings layout
 
 setup: $(VENV)/done
 
@@ -19,6 +19,15 @@ test: setup
 
 signoff: setup
 	signoff run $(CONFIG) -j $(JOBS)
+
+# drawn blocks, each from its own KLayout script and the kit's PCells
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN := pa_output pa_bias
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r $< -rd output=$@
 
 # one bench at one corner, while designing
 sim: setup

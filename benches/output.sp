@@ -53,7 +53,7 @@ op
 let vco_idle = v(vco)
 set vco_idle = "$&vco_idle"
 let icb_idle = 1e3*(@q.xout.xcb_ap.qnpn13g2[ib]+@q.xout.xcb_an.qnpn13g2[ib]+@q.xout.xcb_bp.qnpn13g2[ib]+@q.xout.xcb_bn.qnpn13g2[ib])
-let ishunt_idle = 1e3*@q.xbias.xoutput.xq_vs.qnpn13g2[ic]
+let ishunt_idle = 1e3*@q.xbias.xq_vs.qnpn13g2[ic]
 echo "vco_idle_v = $&vco_idle"
 let vbo_a_idle = v(vbo_a)
 let vbo_b_idle = v(vbo_b)
@@ -119,7 +119,7 @@ save v(out) v(col_p) v(col_n) v(vco) v(vbo_a) v(vbo_b) i(vsup) v(xout.base_ap)
 save v(xout.mid_ap) v(xout.mid_an) v(xout.mid_bp) v(xout.mid_bn)
 save v(xout.cbase_ap) v(xout.cbase_an) v(xout.cbase_bp) v(xout.cbase_bn)
 save @q.xout.xcb_ap.qnpn13g2[ib] @q.xout.xcb_an.qnpn13g2[ib] @q.xout.xcb_bp.qnpn13g2[ib] @q.xout.xcb_bn.qnpn13g2[ib]
-save @q.xbias.xoutput.xq_vs.qnpn13g2[ic]
+save @q.xbias.xq_vs.qnpn13g2[ic]
 tran 1p $&tstop 0 2p
 rusage trantime
 
@@ -158,7 +158,7 @@ let pdc_drift = 100*(mean_isup-early_isup)/(mean_isup-2*idc)
 
 * cascode base current and the vco shunt under drive
 let icb = 1e3*(@q.xout.xcb_ap.qnpn13g2[ib]+@q.xout.xcb_an.qnpn13g2[ib]+@q.xout.xcb_bp.qnpn13g2[ib]+@q.xout.xcb_bn.qnpn13g2[ib])
-let ishunt = 1e3*@q.xbias.xoutput.xq_vs.qnpn13g2[ic]
+let ishunt = 1e3*@q.xbias.xq_vs.qnpn13g2[ic]
 meas tran icb_driven avg icb from=$&tfrom to=$&tend
 meas tran ishunt_driven avg ishunt from=$&tfrom to=$&tend
 

@@ -48,7 +48,7 @@ bvbc_cascode_n vbc_cascode_n 0 v = v(bias_vcd) - v(xdut.drv_n)
 .save @q.xdut.xdrv.xqcep.qnpn13g2[ic] @q.xdut.xdrv.xqcen.qnpn13g2[ic]
 
 * pmos feeds of the reference branches, drain-source voltage
-bfeed_out_a feed_out_a 0 v = v(vcc) - v(xdut.xbias.xoutput.xa)
-bfeed_out_b feed_out_b 0 v = v(vcc) - v(xdut.xbias.xoutput.xb)
-bfeed_drv feed_drv 0 v = min(v(vcc) - v(xdut.vtd), v(vcc) - v(xdut.xbias.xdrive.cb))
+bfeed_out_a feed_out_a 0 v = v(vcc) - v(xdut.xbias.xa)
+bfeed_out_b feed_out_b 0 v = v(vcc) - v(xdut.xbias.xb)
+bfeed_drv feed_drv 0 v = min(v(vcc) - v(xdut.vtd), v(vcc) - v(xdut.xbias.cb))
 .save v(feed_out_a) v(feed_out_b) v(feed_drv)

@@ -9,28 +9,18 @@ Xr_off vcc iref gnd rhigh w=1u l=167u b=0  $ 250k holds every mirror off when th
 Xm_inv lo hi vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 Xr_inv lo gnd gnd rhigh w=1u l=176u b=0  $ 250k, 8 uA in the low range only
 
-xdrive vcc gnd iref lo vbd vtd vcd pa_bias_drive
-xoutput vcc gnd iref lo vbo_a vbo_b vco pa_bias_output
-
-* wire loads
-Xw_iref iref gnd cparasitic c=20f
-Xw_lo lo gnd cparasitic c=5f
-.ends
-
-.subckt pa_bias_drive vcc gnd pg lo vbd vtd vcd
-
 * tail reference
 * qa and qb run at a fixed current ratio, so the loop through vtd holds their vbe step,
 * vt ln 8, across the replica's emitter resistor, and the tail is an 8:1 copy of the replica
-Xm_ft vtd pg vcc vcc sg13_hv_pmos w=72u l=0.5u ng=7 as=14p ad=14p ps=78u pd=78u  $ 300 uA
-Xm_fb xr pg vcc vcc sg13_hv_pmos w=2.25u l=0.5u ng=1 as=0.45p ad=0.45p ps=3u pd=3u  $ 9.4 uA
-Xq_a vtd xa gnd gnd npn13G2 Nx=4  $ 70 uA an emitter, 8 times qb's density
-Xr_ab xr xa gnd rppd w=1u l=0.5u b=0  $ 200 ohm, loop break for the loop-gain run
+Xm_ft vtd iref vcc vcc sg13_hv_pmos w=72u l=0.5u ng=7 as=14p ad=14p ps=78u pd=78u  $ 300 uA
+Xm_fqb xr iref vcc vcc sg13_hv_pmos w=2.25u l=0.5u ng=1 as=0.45p ad=0.45p ps=3u pd=3u  $ 9.4 uA
+Xq_a vtd ta gnd gnd npn13G2 Nx=4  $ 70 uA an emitter, 8 times qb's density
+Xr_ab xr ta gnd rppd w=1u l=0.5u b=0  $ 200 ohm, loop break for the loop-gain run
 Xq_b xr xr erep gnd npn13G2 Nx=1
 Xq_rep crep vtd erep gnd npn13G2 Nx=10  $ 1:8 of the tail
 Xr_rep erep gnd gnd rppd w=7.5u l=2.35u b=0  $ 91 ohm, 8 times the tail resistor
 Xr_crep vcc crep gnd rppd w=1u l=3.8u b=0  $ 1.05k, keeps the replica out of saturation at ss_hot
-Xc_td vtd xa cap_cmim w=10u l=10u  $ 0.15 pF miller, crossing below the supply resonance at every corner
+Xc_td vtd ta cap_cmim w=10u l=10u  $ 0.15 pF miller, crossing below the supply resonance at every corner
 Xr_bl vtd gnd gnd rhigh w=1u l=222u b=0  $ 300k, holds the tail off on feed leakage when iref is zero
 
 * beta share
@@ -40,7 +30,7 @@ Xq_s cs xr gnd gnd npn13G2 Nx=7 m=2
 Xq_cs vcc vcc cs gnd npn13G2 Nx=10  $ diode load, no miller gain at xr and vcb near 0.3 V, clear of avalanche
 
 * sink reference
-Xm_fc cb pg vcc vcc sg13_hv_pmos w=38.4u l=0.5u ng=4 as=7.7p ad=7.7p ps=41u pd=41u  $ 160 uA, so the sinks' base current takes little of it
+Xm_fc cb iref vcc vcc sg13_hv_pmos w=38.4u l=0.5u ng=4 as=7.7p ad=7.7p ps=41u pd=41u  $ 160 uA, so the sinks' base current takes little of it
 Xq_cd cb cb ecd gnd npn13G2 Nx=4  $ 40 uA an emitter
 Xr_cd ecd gnd gnd rppd w=1u l=0.77u b=0  $ 270 ohm
 Xc_cb cb gnd cap_cmim w=8u l=8u  $ 0.1 pF, small so that the feed lifts cb within 2 ns at enable
@@ -68,21 +58,8 @@ Xr_bd vg vbd gnd rppd w=4u l=5.12u b=0  $ 350 ohm
 Xq_bs vbd cb ebs gnd npn13G2 Nx=8 m=5  $ 1.6 mA
 Xr_bs ebs gnd gnd rppd w=8u l=0.56u b=0  $ 27 ohm
 
-* wire loads
-Xw_vtd vtd gnd cparasitic c=10f
-Xw_vbd vbd gnd cparasitic c=10f
-Xw_vcd vcd gnd cparasitic c=10f
-Xw_cb cb gnd cparasitic c=5f
-Xw_xr xr gnd cparasitic c=5f
-Xw_erep erep gnd cparasitic c=5f
-Xw_vf vf gnd cparasitic c=5f
-Xw_vg vg gnd cparasitic c=5f
-.ends
-
-.subckt pa_bias_output vcc gnd pg lo vbo_a vbo_b vco
-
 * segment a reference, 1:120 of the array
-Xm_fa xa pg vcc vcc sg13_hv_pmos w=39.6u l=0.5u ng=4 as=8p ad=8p ps=43u pd=43u  $ 165 uA, 10% over because the reference self-heats
+Xm_fa xa iref vcc vcc sg13_hv_pmos w=39.6u l=0.5u ng=4 as=8p ad=8p ps=43u pd=43u  $ 165 uA, 10% over because the reference self-heats
 Xq_ra xa ba gnd gnd npn13G2 Nx=1  $ 0.15 mA an emitter, as in the array
 Xr_ba ba vbo_a gnd rppd w=1u l=22.9u b=0  $ 6k, the ballast times 60 emitters
 Xq_ha vcc xa vbo_a gnd npn13G2 Nx=10 m=2  $ 25 uA an emitter keeps the reference stack under 1.75 V at ss_cold
@@ -95,7 +72,7 @@ Xr_xa xa gnd gnd rhigh w=0.5u l=345u b=0  $ 1M takes the feed's leakage with ire
 * segment b reference, 1:80 of the array
 * in the low range the helper's base is pulled to ground and the feed's 165 uA goes with it,
 * so the reference and the helper carry nothing and vbo_b rests on its bleed
-Xm_fb xb pg vcc vcc sg13_hv_pmos w=39.6u l=0.5u ng=4 as=8p ad=8p ps=43u pd=43u
+Xm_fb xb iref vcc vcc sg13_hv_pmos w=39.6u l=0.5u ng=4 as=8p ad=8p ps=43u pd=43u
 Xm_cut xb lo gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u  $ 0.1 V at 165 uA
 Xq_rb xb bb gnd gnd npn13G2 Nx=1
 Xr_bb bb vbo_b gnd rppd w=1u l=22.9u b=0  $ 6k, the ballast times 40 emitters
@@ -118,6 +95,16 @@ Xr_vd bs es gnd rppd w=1u l=30.6u b=0  $ 8k
 Xq_sw es vbo_a gnd gnd npn13G2 Nx=10 m=4  $ saturated, 30 mV at 3 mA
 
 * wire loads
+Xw_iref iref gnd cparasitic c=20f
+Xw_lo lo gnd cparasitic c=5f
+Xw_vtd vtd gnd cparasitic c=10f
+Xw_vbd vbd gnd cparasitic c=10f
+Xw_vcd vcd gnd cparasitic c=10f
+Xw_cb cb gnd cparasitic c=5f
+Xw_xr xr gnd cparasitic c=5f
+Xw_erep erep gnd cparasitic c=5f
+Xw_vf vf gnd cparasitic c=5f
+Xw_vg vg gnd cparasitic c=5f
 Xw_xa xa gnd cparasitic c=5f
 Xw_xb xb gnd cparasitic c=5f
 Xw_bs bs gnd cparasitic c=3f

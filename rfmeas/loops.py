@@ -123,7 +123,7 @@ def replace_model(line, model):
 def open_loop(text, top, top_nodes, instance, spec):
     """Break the loop named by spec (PATH:TERMINAL) inside the top cell instantiated as instance.
 
-    PATH runs from the top cell through instance names to the element, for example xbias.xoutput.Xr_ba, and
+    PATH runs from the top cell through instance names to the element, for example xbias.Xr_ba, and
     TERMINAL counts the element's nodes from 1. The element's side of the break is taken as the loop's return
     (the element drives the net) and the rest of the net as its input. Named from the other side, a loop reads
     about -6 dB at low frequency and never crosses 0 dB.

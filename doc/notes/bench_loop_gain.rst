@@ -3,7 +3,7 @@ Loop gain of the bias loops
 
 The loops bench opens one bias loop at a time at a named element terminal and measures its loop gain with a
 Tian probe. The command line of the bench in signoff/pa.toml lists the loops, each as NAME=PATH:TERMINAL with an
-optional @RANGES, for example ``helper_b=xbias.xoutput.Xr_bb:1@hi``. PATH runs from the top cell ``pa`` through
+optional @RANGES, for example ``helper_b=xbias.Xr_bb:1@hi``. PATH runs from the top cell ``pa`` through
 instance names to the element, and TERMINAL counts the element's nodes from 1. A loop that exists in one range only
 (segment B's helper is held off in the low range) is listed with that range.
 

@@ -15,7 +15,7 @@ its base current comes out of qb's 9.4 uA feed. Where beta is low (the slow corn
 density and the step grows, which is where the output stage needs more drive. Qs' collector sits on a diode to
 vcc, so that it has no Miller gain at qb's node and its collector-base voltage stays near 0.3 V.
 
-The loop is broken for the loop-gain run at the base resistor of qa (``xbias.xdrive.Xr_ab:2``). In the low range
+The loop is broken for the loop-gain run at the base resistor of qa (``xbias.Xr_ab:2``). In the low range
 a copy of the sink reference takes 40 uA of qa's feed, which shrinks the tail to about 0.92 of its high-range
 value, still in proportion to absolute temperature.
 
