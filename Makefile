@@ -5,7 +5,7 @@ BENCH ?= sp_hi
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: setup test signoff sim lock readme plots own-corners feeds crossings layout
+.PHONY: setup test signoff sim lock readme plots own-corners feeds crossings layout netlists layout-plots
 
 setup: $(VENV)/done
 
@@ -17,7 +17,7 @@ $(VENV)/done: requirements.txt
 test: setup
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: setup
+signoff: setup netlists
 	signoff run $(CONFIG) -j $(JOBS)
 
 # drawn blocks, each from its own KLayout script and the kit's PCells
@@ -29,8 +29,25 @@ build/layout/%.gds: layout/%.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r $< -rd output=$@
 
+# Magic's extraction of the drawn blocks, with parallel devices merged for simulation
+.PRECIOUS: build/extracted/%.spice
+netlists: setup $(DRAWN:%=build/netlists/%.spice)
+
+build/extracted/%.spice: build/layout/%.gds circuits/%.spice layout/magic.toml
+	signoff extract layout/magic.toml $*
+
+build/netlists/%.spice: build/extracted/%.spice rfmeas/extracted.py
+	mkdir -p build/netlists
+	PYTHONPATH=. $(VENV)/bin/python -m rfmeas.extracted $< $@
+
+# pictures of the drawn blocks, titled with the cell's name
+layout-plots: $(DRAWN:%=doc/plots/%.png)
+
+doc/plots/%.png: build/layout/%.gds doc/plot_layout.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r doc/plot_layout.py -rd gds=$< -rd png=$@
+
 # one bench at one corner, while designing
-sim: setup
+sim: setup netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 lock:
@@ -39,7 +56,7 @@ lock:
 # own rows that CI runs at their binding corner only, here at every corner, failures too
 CORNERS := tt,ss_hot,ss_cold,ff_cold
 OWN_BENCHES := lsig_hi range enable
-own-corners: setup
+own-corners: setup netlists
 	signoff sim $(CONFIG) $(OWN_BENCHES) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/own_corners \
 		> build/own_corners.log || true
 	{ printf '# Own rows at every corner\n\nFrom `make own-corners`, schematic netlists. CI runs each of these rows at its binding corner only. Rows that the specification states at one corner (pdc_hi at tt) are shown here at every corner as well.\n\n'; \
@@ -47,7 +64,7 @@ own-corners: setup
 
 # sp_hi and kick_hi at interior supply feeds, where a large decap can resonate in band
 FEEDS := 0.05e-9,0.1e-9,0.2e-9
-feeds: setup
+feeds: setup netlists
 	signoff sim $(CONFIG) sp_hi kick_hi --at lfeed=$(FEEDS) --corner $(CORNERS) -j $(JOBS) --out build/feeds \
 		> build/feeds.log || true
 	{ printf '# Interior supply feeds\n\nFrom `make feeds`, schematic netlists, with lfeed at %s H.\n\n' '$(FEEDS)'; \
@@ -55,7 +72,7 @@ feeds: setup
 
 # each block's shortest bench once at the crossings of the specification's ranges
 CROSSINGS := ss_cold_fast_passives,ff_hot_low_supply,ff_cold_slow_passives,ss_hot_high_supply
-crossings: setup
+crossings: setup netlists
 	signoff sim crossings/pa_crossings.toml bias driver output sp_hi --corner $(CROSSINGS) -j $(JOBS) \
 		--out build/crossings > build/crossings.log || true
 	{ printf '# Crossings\n\nFrom `make crossings`, schematic netlists, at %s.\n\n' '$(CROSSINGS)'; \
@@ -64,10 +81,10 @@ crossings: setup
 
 # results table of the last whole sign-off, into README.md and the datasheet
 readme: setup
-	$(VENV)/bin/python doc/tables.py build/signoff/pa/spec/table.md "make signoff"
+	$(VENV)/bin/python doc/tables.py build/signoff/pa/spec/table.md "make signoff" $(DRAWN:%=build/signoff/%/spec/table.md)
 
 # datasheet curves, from a fresh sp_hi run at tt
-plots: setup
+plots: setup netlists
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim $(CONFIG) sp_hi --corner tt
 	PYTHONPATH=. $(VENV)/bin/python doc/plot_sp.py build/signoff/pa.sim.sp_hi/spec/sp_hi/tt doc/plots/sp_hi.png "sp_hi at tt, schematic"

@@ -1,6 +1,6 @@
 PA bias, undriven, both ranges, loaded by the driver and the output stage
 
-.include ../circuits/pa.spice
+.include pa.inc
 .include fixture.inc
 .include probes.inc
 

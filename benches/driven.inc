@@ -3,7 +3,7 @@
 .csparam tstep={tstep}
 .csparam f0={f0}
 .csparam tdrive={tdrive}
-.include ../circuits/pa.spice
+.include pa.inc
 .include fixture.inc
 .include drive.inc
 .include probes.inc

@@ -1,5 +1,5 @@
 .param kick=20m
-.include ../circuits/pa.spice
+.include pa.inc
 .include fixture.inc
 .include probes.inc
 

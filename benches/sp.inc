@@ -1,4 +1,4 @@
-.include ../circuits/pa.spice
+.include pa.inc
 .include fixture.inc
 
 * ports: input pair 1 and 2, antenna 3

@@ -1,7 +1,7 @@
 PA collector common-mode impedance and supply impedance, undriven, high range
 
 .param acm=1 asupply=0
-.include ../circuits/pa.spice
+.include pa.inc
 .include fixture.inc
 .include probes.inc
 

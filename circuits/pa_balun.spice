@@ -1,22 +1,25 @@
 .subckt pa_balun inp inn out vcc gnd
 
 * transformer, about 1:1.26, primary on TopMetal2 stacked over the secondary
-* lp and the caps below are fitted for a 44 ohm real part from 6 to 11 GHz, with as much
+* lp and the caps below were first fitted for a 44 ohm real part from 6 to 11 GHz, with as much
 * capacitance across the primary as that fit allows, because the same capacitance terminates
 * the collectors' second harmonic.
+* the drawn output stage puts about 0.1 pF of wiring across the collectors. both windings are 15%
+* smaller than in that fit, at the same ratio, so the upper edge returns and the smaller
+* windings' common-mode inductance keeps the trap's peak down with the smaller caps below.
 * the primary halves are interleaved turn by turn, so kpp is 0.72 and the common-mode
 * inductance at the tap is mostly the windings' own internal inductance.
 * cps is 5700 um2 of overlap at about 13 aF/um2 plus fringe. the secondary shields the
 * primary from the substrate, so cpg is small.
-Xt inp inn tap sec gnd gnd xfmr lp=0.656n ls=1.046n k=0.75 kpp=0.72 q=12 cps=90f cpg=8f csg=15f
+Xt inp inn tap sec gnd gnd xfmr lp=0.558n ls=0.889n k=0.75 kpp=0.72 q=12 cps=90f cpg=8f csg=15f
 
 * collector capacitance top-up and second-harmonic trap
-* the two caps in series are the 270 fF across the primary that the match needs. their
-* midpoint returns through a small coil, so the common mode of the collectors sees a
-* series resonance near 20 GHz while the differential load is unchanged.
-Xca inp trap cap_cmim w=19u l=19u  $ 540 fF
-Xcb inn trap cap_cmim w=19u l=19u
-Xltrap trap gnd gnd coil l=58p q=15
+* the two caps in series are the 180 fF across the primary that the match needs beside the
+* drawn wiring. their midpoint returns through a small coil, so the common mode of the
+* collectors sees a series resonance near 21 GHz while the differential load is unchanged.
+Xca inp trap cap_cmim w=15.5u l=15.5u  $ 360 fF
+Xcb inn trap cap_cmim w=15.5u l=15.5u
+Xltrap trap gnd gnd coil l=80p q=15  $ 21 GHz with 360 fF
 
 * secondary series cap and output shunt coil, the coil also the dc path of out to ground
 Xcse sec out cap_cmim w=16.3u l=16.3u  $ 397 fF
@@ -25,7 +28,7 @@ Xlo out gnd gnd coil l=1.65n q=15
 * centre tap decaps
 * 5.6 pF in six pieces, each on its own short strap, series-resonates with the windings'
 * common-mode inductance near 13 GHz. with the trap the collectors' common mode sees
-* under 4.5 ohm a side from 12 to 24 GHz.
+* under 4.6 ohm a side from 12 to 24 GHz.
 Xct tap rct gnd cap_rfcmim w=25u l=25u wfeed=19u m=6  $ six of 0.94 pF
 Lrct rct gnd 2.5p  $ ground return estimate, 15 pH a decap beside the tap, six in parallel
 

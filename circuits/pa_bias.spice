@@ -3,11 +3,11 @@
 * iref input, 4.2 uA per um at l = 0.5 um, every feed at the same density
 * the short channel keeps the mirror gates small, so iref slews them to conduction in about 2 ns at enable
 Xm_ref iref iref vcc vcc sg13_hv_pmos w=24u l=0.5u ng=3 as=4.8p ad=4.8p ps=27u pd=27u
-Xr_off vcc iref gnd rhigh w=1u l=167u b=0  $ 250k holds every mirror off when the sink is off
+Xr_off vcc iref gnd rhigh w=1u l=26.82u b=5  $ 250k holds every mirror off when the sink is off, 167 um folded in six
 
 * range select, lo high in the low range
 Xm_inv lo hi vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-Xr_inv lo gnd gnd rhigh w=1u l=176u b=0  $ 250k, 8 uA in the low range only
+Xr_inv lo gnd gnd rhigh w=1u l=28.32u b=5  $ 250k, 8 uA in the low range only, 176 um folded in six
 
 * tail reference
 * qa and qb run at a fixed current ratio, so the loop through vtd holds their vbe step,
@@ -21,7 +21,7 @@ Xq_rep crep vtd erep gnd npn13G2 Nx=10  $ 1:8 of the tail
 Xr_rep erep gnd gnd rppd w=7.5u l=2.35u b=0  $ 91 ohm, 8 times the tail resistor
 Xr_crep vcc crep gnd rppd w=1u l=3.8u b=0  $ 1.05k, keeps the replica out of saturation at ss_hot
 Xc_td vtd ta cap_cmim w=10u l=10u  $ 0.15 pF miller, crossing below the supply resonance at every corner
-Xr_bl vtd gnd gnd rhigh w=1u l=222u b=0  $ 300k, holds the tail off on feed leakage when iref is zero
+Xr_bl vtd gnd gnd rhigh w=1u l=26.685u b=7  $ 300k, holds the tail off on feed leakage when iref is zero, 222 um folded in eight
 
 * beta share
 * qs runs at 3.5 times qa's current and its base current comes out of qb's feed, so the
@@ -53,7 +53,7 @@ Xr_cs ecs gnd gnd rppd w=2u l=0.77u b=0  $ 135 ohm
 * the termination, its coupling caps and the tap decap hang on vbd, so its own 1.6 mA chain of 450 ohm
 * moves them within about 2 ns at enable
 Xr_bu vcc vg gnd rppd w=4u l=1.27u b=0  $ 100 ohm
-Xc_g vg gnd cap_cmim w=82u l=82u  $ 10 pF, supply filter
+Xc_g vg gnd cap_cmim w=58u l=58u m=2  $ 10 pF, supply filter, in two because the kit allows 5625 um2 a MIM
 Xr_bd vg vbd gnd rppd w=4u l=5.12u b=0  $ 350 ohm
 Xq_bs vbd cb ebs gnd npn13G2 Nx=8 m=5  $ 1.6 mA
 Xr_bs ebs gnd gnd rppd w=8u l=0.56u b=0  $ 27 ohm
@@ -66,8 +66,8 @@ Xq_ha vcc xa vbo_a gnd npn13G2 Nx=10 m=2  $ 25 uA an emitter keeps the reference
 Xr_la vbo_a gnd gnd rppd w=2u l=11.8u b=0  $ 1.6k, 0.5 mA standing current sets the helper's 50 ohm
 * the feed alone charges xa at enable, so its compensation is small and vbo_a carries no decap
 Xc_xa xa za cap_cmim w=11.5u l=11.5u  $ 0.2 pF
-Xr_za za gnd gnd rppd w=1u l=15.1u b=0  $ 4k
-Xr_xa xa gnd gnd rhigh w=0.5u l=345u b=0  $ 1M takes the feed's leakage with iref off, so the helper stays off
+Xr_za za gnd gnd rppd w=1u l=7.4u b=0  $ 2k, for margin against the drawn wiring of xa at ff_cold
+Xr_xa xa gnd gnd rhigh w=0.5u l=28.13u b=11  $ 1M takes the feed's leakage with iref off, so the helper stays off, 345 um folded in twelve
 
 * segment b reference, 1:80 of the array
 * in the low range the helper's base is pulled to ground and the feed's 165 uA goes with it,
@@ -79,8 +79,8 @@ Xr_bb bb vbo_b gnd rppd w=1u l=22.9u b=0  $ 6k, the ballast times 40 emitters
 Xq_hb vcc xb vbo_b gnd npn13G2 Nx=10 m=2
 Xr_lb vbo_b gnd gnd rppd w=2u l=11.8u b=0  $ 1.6k, also the pull-down of vbo_b in the low range
 Xc_xb xb zb cap_cmim w=11.5u l=11.5u
-Xr_zb zb gnd gnd rppd w=1u l=15.1u b=0
-Xr_xb xb gnd gnd rhigh w=0.5u l=345u b=0
+Xr_zb zb gnd gnd rppd w=1u l=7.4u b=0
+Xr_xb xb gnd gnd rhigh w=0.5u l=28.13u b=11
 
 * cascode base reference, a vbe multiplier fed from vcc
 * vco tracks 1.4 vbe, so the ce collectors sit near 0.37 V over temperature. a follower would
@@ -93,20 +93,4 @@ Xq_vs vco bs es gnd npn13G2 Nx=10
 Xr_vu vco bs gnd rppd w=1u l=11.6u b=0  $ 3k
 Xr_vd bs es gnd rppd w=1u l=30.6u b=0  $ 8k
 Xq_sw es vbo_a gnd gnd npn13G2 Nx=10 m=4  $ saturated, 30 mV at 3 mA
-
-* wire loads
-Xw_iref iref gnd cparasitic c=20f
-Xw_lo lo gnd cparasitic c=5f
-Xw_vtd vtd gnd cparasitic c=10f
-Xw_vbd vbd gnd cparasitic c=10f
-Xw_vcd vcd gnd cparasitic c=10f
-Xw_cb cb gnd cparasitic c=5f
-Xw_xr xr gnd cparasitic c=5f
-Xw_erep erep gnd cparasitic c=5f
-Xw_vf vf gnd cparasitic c=5f
-Xw_vg vg gnd cparasitic c=5f
-Xw_xa xa gnd cparasitic c=5f
-Xw_xb xb gnd cparasitic c=5f
-Xw_bs bs gnd cparasitic c=3f
-Xw_es es gnd cparasitic c=3f
 .ends

@@ -31,25 +31,4 @@ Xrd_bn vco cbase_bn gnd rppd w=33u l=0.5u b=0
 * cascode base decaps, one beside each half, all on vco and returned through the dret strap
 Xdc_a vco dret gnd cap_rfcmim w=40u l=40u wfeed=10u m=2  $ two of 2.4 pF
 Xdc_b vco dret gnd cap_rfcmim w=32u l=32u wfeed=10u m=2  $ two of 1.5 pF
-
-* wire loads
-Xw_inp inp gnd cparasitic c=15f
-Xw_inn inn gnd cparasitic c=15f
-Xw_outp outp gnd cparasitic c=25f
-Xw_outn outn gnd cparasitic c=25f
-Xw_base_ap base_ap gnd cparasitic c=10f
-Xw_base_an base_an gnd cparasitic c=10f
-Xw_base_bp base_bp gnd cparasitic c=8f
-Xw_base_bn base_bn gnd cparasitic c=8f
-Xw_mid_ap mid_ap gnd cparasitic c=10f
-Xw_mid_an mid_an gnd cparasitic c=10f
-Xw_mid_bp mid_bp gnd cparasitic c=8f
-Xw_mid_bn mid_bn gnd cparasitic c=8f
-Xw_cbase_ap cbase_ap gnd cparasitic c=5f
-Xw_cbase_an cbase_an gnd cparasitic c=5f
-Xw_cbase_bp cbase_bp gnd cparasitic c=5f
-Xw_cbase_bn cbase_bn gnd cparasitic c=5f
-Xw_vbo_a vbo_a gnd cparasitic c=10f
-Xw_vbo_b vbo_b gnd cparasitic c=10f
-Xw_vco vco gnd cparasitic c=15f
 .ends

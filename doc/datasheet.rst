@@ -189,9 +189,9 @@ four corners from ``signoff sim signoff/pa.toml zcm``, and against the feed from
 the schematic.
 
 The collectors' second harmonic is common mode and returns through the balun's centre tap. Two series resonances
-terminate it. The tap decaps resonate with the windings' common-mode inductance near 13 GHz, and the 270 fF across
-the primary, drawn as two 540 fF capacitors whose midpoint returns to ground through 58 pH, resonates near 20 GHz
-while the differential load sees only the 270 fF. The tap coil hides the supply feed above a few GHz. The
+terminate it. The tap decaps resonate with the windings' common-mode inductance near 13 GHz, and the 180 fF across
+the primary, drawn as two 360 fF capacitors whose midpoint returns to ground through 80 pH, resonates near 21 GHz
+while the differential load sees only the 180 fF, beside about 0.1 pF of the output stage's drawn wiring. The tap coil hides the supply feed above a few GHz. The
 termination is designed to hold the common-mode impedance under 5 ohm per side from 12 to 24 GHz, the second
 harmonics of the band edges, for any feed from 0 to 0.5 nH. The zcm bench measures it at feeds of 0, 0.1, 0.3 and
 0.5 nH for the row zcm_max, and the design note Second-harmonic termination of the balun
@@ -204,6 +204,80 @@ kick_lo judge the ring-down. Under drive the row cm_ratio_hi bounds the collecto
 differential swing at 9 GHz. Benches feed vcc through 0.3 nH and 0.2 ohm unless a row sets another feed. The rows
 vce_peak_feed_0 and vce_peak_feed_05 run at 0 and 0.5 nH, and ``make feeds`` runs sp_hi and kick_hi at 0.05, 0.1
 and 0.2 nH.
+
+Layout
+------
+
+The output stage and the bias block are drawn in KLayout from the kit's PCells, one script a block
+(layout/pa_output.py and layout/pa_bias.py), and judged on their extracted netlists, capacitance only. The driver,
+the inter-stage network and the balun are not drawn. Their coils and transformer are lumped models, and every
+configuration simulates these three blocks from their schematics.
+
+.. figure:: plots/pa_output.png
+
+   pa_output, from ``make layout-plots`` (build/layout/pa_output.gds).
+
+.. figure:: plots/pa_bias.png
+
+   pa_bias, from ``make layout-plots`` (build/layout/pa_bias.gds).
+
+Floor plan
+~~~~~~~~~~
+
+The bias block abuts the output stage's west edge, with both cells' lower edges level, and vbo_a, vbo_b and vco
+cross that edge on Metal3 at the same heights. The reference HBTs of both output segments are the bias block's
+easternmost devices, beside the output array. The output array is two rows of ten columns, with the cascode base
+buses, the damping resistors and vco in the channel between the rows and the two output buses over the channel on
+TopMetal2. The coupling caps stand south of the array on the inp and inn buses, and the four cascode base decaps
+north of it, returned on the dret bus.
+
+Matching and heat
+~~~~~~~~~~~~~~~~~
+
+Each column holds a CE device with its CB device 7.11 um away. The p and n halves of each segment alternate along a
+row and swap between the rows, so each segment's halves share one centroid and see the same temperature gradient.
+Every HBT is drawn on its own. The collector and emitter straps are sized for 12 mA peak in each Nx = 10 device
+against the kit's maximum current densities (design note Floorplan of the drawn output stage). In the bias block the
+PMOS feeds stand side by side on one gate line, and the tail reference's replica, qb and qa side by side.
+
+Pins
+~~~~
+
+=======  =========  ======  =========  =====================================================
+Cell     Port       Edge    Layer      Note
+=======  =========  ======  =========  =====================================================
+output   inp, inn   south   TopMetal2  where the lumped inter-stage model attaches
+output   outp, outn east    TopMetal2  where the lumped balun model attaches
+output   vbo_a,     west    Metal3     abut the bias block's east pins
+         vbo_b, vco
+output   gnd        west    TopMetal2  emitters and substrate ties
+output   dret       north   TopMetal2  cascode base decap return, apart from gnd in the cell
+bias     vbo_a,     east    Metal3     abut the output stage
+         vbo_b, vco
+bias     vcc, gnd,  west    Metal3
+         vtd, vbd,
+         vcd
+bias     iref, hi   north   Metal2
+=======  =========  ======  =========  =====================================================
+
+Every port is labelled on its metal in the top cell. pa.spice returns dret to gnd through the estimated 20 pH of the
+strap, because the extraction holds no inductance.
+
+Area and wiring
+~~~~~~~~~~~~~~~
+
+=========  ===========  ===========  ===========
+Cell       Size (um)    Area (um2)   Wiring (fF)
+=========  ===========  ===========  ===========
+pa_output  256 x 221    56,576       1,385
+pa_bias    141 x 137    19,323       996
+=========  ===========  ===========  ===========
+
+Area and wiring capacitance are from the lvs and pex checks of signoff/pa_output.toml and signoff/pa_bias.toml
+(``signoff run signoff/CELL.toml --only drc,lvs,pex``). The wiring is the sum of the simulated netlist's
+capacitors, in which a coupling capacitor moved to ground counts at both of its nets. The largest loads are about
+170 fF on each collector output and 80 to 130 fF on each base and CE collector node, and the inter-stage network
+and the balun are tuned with them (design note Matching networks around the drawn output stage).
 
 Results
 -------
@@ -726,5 +800,6 @@ Driven benches, each run of the same sign-off from its post (corner, then the fr
    (``signoff sim signoff/pa.toml sp_hi --corner tt``, schematic). The plot in the tree was drawn from the first
    cut's schematic, before the present driver, output bias and balun termination, and ``make plots`` redraws it.
 
-Every figure in this datasheet comes from the schematic netlists. No block is drawn yet, so no figure comes from an
-extracted layout, and the behavioural model is not built yet. Both stand in signoff/pending.
+The figures in the results tables come from the extracted netlists of the output stage and the bias block and the
+schematics of the driver, the inter-stage network and the balun, which are never drawn. Figures quoted from design
+notes name their run and netlist. The behavioural model is not built yet and stands in signoff/pending.

@@ -227,12 +227,11 @@ Review of the first cut and of the revised plan
        of the reference sink never showed at block level.
      - medium
      - The bias bench is the whole amplifier, undriven. The driver bench loads the driver with the real bias,
-       inter-stage network, output stage and balun and drives it from 2 x 50 ohm. The output bench uses the real
-       bias, inter-stage network and balun, with a current source standing in for the driver. The driver and
-       output benches carry no rows.
-     - ``bias_headroom`` and ``bias_headroom_drv`` (bias). Block rows come with the drawn blocks' configurations,
-       ``signoff/pa_output.toml`` and ``signoff/pa_bias.toml``, which are not built yet and are listed in
-       ``signoff/pending``.
+       inter-stage network, output stage and balun and drives it from 2 x 50 ohm. The output bench drives the
+       output stage through the real driver and inter-stage network from the +5 dBm source, on the real bias and
+       balun. No ideal or controlled source stands in for a block.
+     - ``bias_headroom`` and ``bias_headroom_drv`` (bias), and the drawn blocks' own rows ``output_pout`` and
+       ``output_vce_peak`` (``signoff/pa_output.toml``) and ``bias_headroom`` (``signoff/pa_bias.toml``).
    * - 21
      - A fully switched pair on a tail, under a cascode, needs about 1.9 to 2.3 V at ss_cold (a Vbe of 0.94 V,
        0.33 V of common-emitter lift at 0.38 V peak per base, and the collector resistance), more than the 1.88 V

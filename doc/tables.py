@@ -71,10 +71,16 @@ def driven_table(spec_folder):
 
 
 def main():
-    table_path, command = pathlib.Path(sys.argv[1]), sys.argv[2]
+    table_path, command, drawn = pathlib.Path(sys.argv[1]), sys.argv[2], [pathlib.Path(path) for path in sys.argv[3:]]
     driven = driven_table(table_path.parent)
     table = table_path.read_text().strip() + "\n\nDriven benches, each run of the same sign-off from its post (corner, then the frequency or supply feed where a row sets one):\n\n" + driven
-    note = f"From `{command}`, schematic netlists of every block, at the corners that each row names."
+    for path in drawn:
+        # build/signoff/NAME/spec/table.md
+        name = path.parent.parent.name
+        table += f"\n\nThe drawn block's own rows, from signoff/{name}.toml in the same run:\n\n" + path.read_text().strip()
+    note = (f"From `{command}`, at the corners that each row names. The output stage and the bias block are simulated "
+            "from their extracted netlists (capacitance only) and the driver, inter-stage network and balun from their "
+            "schematics." if drawn else f"From `{command}`, schematic netlists of every block, at the corners that each row names.")
     readme = pathlib.Path("README.md")
     readme.write_text(splice(readme.read_text(), START, STOP, f"{note}\n\n{table}"))
     datasheet = pathlib.Path("doc/datasheet.rst")

@@ -98,11 +98,38 @@ def nodes_of(line):
     return words[1:count + 1], None
 
 
+# an element named by its model and the two nets of its first two terminals, for example rppd(ba,vbo_a),
+# since an extracted netlist renames the devices that a schematic names
+BY_NETS = re.compile(r"(\w+)\((\w+),(\w+)\)")
+
+
 def find(subcircuit, name):
+    by_nets = BY_NETS.fullmatch(name)
+    found = []
     for index, line in enumerate(subcircuit.lines):
-        if line.split()[0].lower() == name.lower():
-            return index
+        if by_nets is None:
+            if line.split()[0].lower() == name.lower():
+                return index
+            continue
+        model, first, second = (word.lower() for word in by_nets.groups())
+        nodes, element_model = nodes_of(line) if line.split()[0][0].lower() in "xrcl" else ([], None)
+        if (element_model or "").lower() == model and sorted(node.lower() for node in nodes[:2]) == sorted([first, second]):
+            found.append(index)
+    if len(found) == 1:
+        return found[0]
+    if len(found) > 1:
+        raise LoopError(f"subcircuit {subcircuit.name} has {len(found)} elements {name}")
     raise LoopError(f"subcircuit {subcircuit.name} has no element {name}")
+
+
+def terminal_of(nodes, terminal, name):
+    """The 1-based terminal, given as a number or as the net that it is on."""
+    if terminal.isdigit():
+        return int(terminal)
+    on_net = [position + 1 for position, node in enumerate(nodes) if node.lower() == terminal.lower()]
+    if len(on_net) != 1:
+        raise LoopError(f"{name} has {len(on_net)} terminals on net {terminal}")
+    return on_net[0]
 
 
 def replace_node(line, position, node):
@@ -123,16 +150,15 @@ def replace_model(line, model):
 def open_loop(text, top, top_nodes, instance, spec):
     """Break the loop named by spec (PATH:TERMINAL) inside the top cell instantiated as instance.
 
-    PATH runs from the top cell through instance names to the element, for example xbias.Xr_ba, and
-    TERMINAL counts the element's nodes from 1. The element's side of the break is taken as the loop's return
+    PATH runs from the top cell through instance names to the element, for example xbias.Xr_ba, or
+    xbias.rppd(ba,vbo_a) for the one rppd between those nets. TERMINAL counts the element's nodes from 1, or
+    names the net that the terminal is on. The element's side of the break is taken as the loop's return
     (the element drives the net) and the rest of the net as its input. Named from the other side, a loop reads
     about -6 dB at low frequency and never crosses 0 dB.
     """
-    try:
-        path, terminal = spec.rsplit(":", 1)
-        terminal = int(terminal)
-    except ValueError:
-        raise LoopError(f"loop {spec!r} is not PATH:TERMINAL") from None
+    path, _, terminal = spec.rpartition(":")
+    if not path or not re.fullmatch(r"\w+", terminal):
+        raise LoopError(f"loop {spec!r} is not PATH:TERMINAL")
     names = path.split(".")
     subcircuits, outside = parse(text)
     if top.lower() not in subcircuits:
@@ -165,6 +191,7 @@ def open_loop(text, top, top_nodes, instance, spec):
         ports = {port.lower(): flat(node, ports, prefix) for port, node in zip(child.ports, nodes)}
         prefix, cell = f"{prefix}.{name.lower()}", copy
 
+    terminal = terminal_of(nodes, terminal, names[-1])
     if not 1 <= terminal <= len(nodes):
         raise LoopError(f"{names[-1]} has {len(nodes)} nodes, no terminal {terminal}")
     if any(word.lower() == RETURN_NODE for line in cell.lines for word in line.split()):
@@ -288,6 +315,8 @@ def arguments(argv=None):
     parser.add_argument("--loop", action="append", required=True, metavar="NAME=PATH:TERMINAL[@RANGES]",
                         help="a loop and the ranges where it is closed (default: every range)")
     parser.add_argument("--top", default="circuits/pa.spice", help="file of the top cell")
+    parser.add_argument("--blocks", nargs="*", default=[],
+                        help="files of cells that the configuration does not list; a cell that it lists stays")
     parser.add_argument("--cell", default="pa")
     parser.add_argument("--instance", default="xdut")
     parser.add_argument("--fixture", default="benches/loops.inc")
@@ -299,6 +328,11 @@ def arguments(argv=None):
 def run(options, netlist, header, folder):
     """Print each loop's margin in each range and the least of them; False where any loop failed."""
     text = pathlib.Path(netlist).read_text() + "\n" + pathlib.Path(options.top).read_text()
+    listed, _ = parse(text)
+    for block in options.blocks:
+        for name, cell in parse(pathlib.Path(block).read_text())[0].items():
+            if name not in listed:
+                text += "\n" + "\n".join([" ".join([".subckt", cell.name, *cell.ports, *cell.parameters]), *cell.lines, ".ends"])
     fixture = pathlib.Path(options.fixture).resolve()
     top_nodes = fixture_nodes(fixture, options.instance, options.cell)
     start, stop, points = options.sweep.split(",")

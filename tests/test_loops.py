@@ -138,6 +138,32 @@ def test_bad_break_fails(spec):
         loops.open_loop(NETLIST, "pair", ["0", "0"], "xdut", spec)
 
 
+def test_element_named_by_model_and_nets_breaks_as_by_name():
+    by_name = loops.open_loop(NETLIST, "pair", ["0", "0"], "xdut", "xtwo.xc.r1:1")
+    # the nets in either order, the terminal by its net, and the extracted order of the nodes swapped
+    swapped = NETLIST.replace("r1 out gnd 1k", "xr1 gnd out gnd rppd")
+    for spec in ("xtwo.xc.rppd(out,gnd):out", "xtwo.xc.rppd(gnd,out):out"):
+        opened = loops.open_loop(swapped, "pair", ["0", "0"], "xdut", spec)
+        assert opened.input_node == by_name.input_node
+        assert opened.return_node == by_name.return_node
+        subcircuits, _ = loops.parse(opened.netlist)
+        assert "xr1 gnd loop_return gnd rppd" in subcircuits["stage_loop"].lines
+
+
+@pytest.mark.parametrize("spec,reason", [
+    ("xtwo.xc.rppd(out,gnd):out", "has 2 elements"),
+    ("xtwo.xc.rppd(out,in):out", "no element"),
+    ("xtwo.xc.rsil(out,gnd):out", "no element"),
+    ("xtwo.xc.rppd(out,gnd):in", "0 terminals on net in"),
+])
+def test_element_by_nets_that_is_missing_or_ambiguous_fails(spec, reason):
+    netlist = NETLIST.replace("r1 out gnd 1k", "xr1 gnd out gnd rppd")
+    if reason == "has 2 elements":
+        netlist = netlist.replace("xr1 gnd out gnd rppd", "xr1 gnd out gnd rppd\nxr2 out gnd gnd rppd")
+    with pytest.raises(loops.LoopError, match=reason):
+        loops.open_loop(netlist, "pair", ["0", "0"], "xdut", spec)
+
+
 def test_netlist_without_the_element_fails():
     broken = NETLIST.replace("c1 out gnd 1p\n", "")
     with pytest.raises(loops.LoopError, match="no element c1"):
@@ -170,7 +196,8 @@ def ring_files(tmp_path, gm="1.5m", header_extra=""):
     (tmp_path / "fixture.inc").write_text("xdut 0 top\n")
     (tmp_path / "header.spice").write_text(f".param ringgm={gm} vdd=1\n{header_extra}")
     return argparse.Namespace(loop=["ring=xring.xc:2"], top=str(tmp_path / "top.spice"), cell="top", instance="xdut",
-                              fixture=str(tmp_path / "fixture.inc"), ranges="hi", sweep="1e6,1e11,50")
+                              fixture=str(tmp_path / "fixture.inc"), ranges="hi", sweep="1e6,1e11,50",
+                              blocks=[])
 
 
 def figures(capsys):
@@ -185,6 +212,28 @@ def test_ring_of_three_stages_in_ngspice(tmp_path, capsys):
     assert values["pm_ring_hi_deg"] == pytest.approx(margin_of_poles(1.5 ** 3, 3), abs=0.3)
     assert values["fc_ring_hi_mhz"] == pytest.approx(1e3 / (2 * numpy.pi) * numpy.sqrt(1.5 ** 2 - 1), rel=0.01)
     assert values["pm_min_deg"] == values["pm_ring_hi_deg"]
+
+
+def test_blocks_add_the_cells_that_are_not_listed_and_keep_those_that_are(tmp_path, capsys):
+    options = ring_files(tmp_path)
+    cells = (tmp_path / "cells.spice").read_text()
+    soft = cells[cells.index(".subckt soft"):]
+    (tmp_path / "cells.spice").write_text(cells[:cells.index(".subckt soft")])
+    # the block file's ring has a gain of 3 a stage, which would leave a negative margin if it were taken
+    (tmp_path / "blocks.spice").write_text(soft + ".subckt ring gnd\nxa n1 n2 gnd stage gm=3m\n"
+                                           "xb n2 n3 gnd stage gm=3m\nxc n3 n1 gnd stage gm=3m\n.ends\n")
+    options.blocks = [str(tmp_path / "blocks.spice")]
+    assert loops.run(options, tmp_path / "cells.spice", tmp_path / "header.spice", tmp_path)
+    assert figures(capsys)["pm_ring_hi_deg"] == pytest.approx(margin_of_poles(1.5 ** 3, 3), abs=0.3)
+
+
+def test_missing_block_fails(tmp_path):
+    options = ring_files(tmp_path)
+    cells = (tmp_path / "cells.spice").read_text()
+    (tmp_path / "cells.spice").write_text(cells[:cells.index(".subckt soft")])
+    options.blocks = [str(tmp_path / "absent.spice")]
+    with pytest.raises(FileNotFoundError):
+        loops.run(options, tmp_path / "cells.spice", tmp_path / "header.spice", tmp_path)
 
 
 def test_least_margin_of_two_loops_in_either_order(tmp_path, capsys):

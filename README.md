@@ -123,8 +123,9 @@ bench at one corner runs with `make sim BENCH=lsig_hi CORNER=tt`. `make readme` 
 sign-off into this file and the datasheet, and `make plots` redraws the datasheet's curves. The longer sweeps that CI
 does not run are `make own-corners` (the project's own rows at every corner), `make feeds` (interior supply feeds)
 and `make crossings` (the crossings of the specification's ranges), and each records its table in doc/. The set-up
-needs python3 with venv, ngspice and the IHP SG13G2 kit under $PDK_ROOT. scikit-rf, numpy and pytest are installed
-into build/venv.
+needs python3 with venv, ngspice, KLayout, Magic and the IHP SG13G2 kit under $PDK_ROOT. scikit-rf, numpy and pytest
+are installed into build/venv. `make signoff` first draws the output stage and the bias block (`make layout`) and
+extracts them (`make netlists`).
 
 ## Ports
 
@@ -175,18 +176,44 @@ whole run, the start included. What still moves after a burst start is the HBTs'
 in the kit's model is about 5.5 ns.
 
 The datasheet, doc/datasheet.rst, describes the bias and the supply. What is not built or not met yet stands in
-signoff/pending, each item with its reason: the behavioural model, the drawn output stage and bias block, the planted
-faults, and every row that the last run missed.
+signoff/pending, each item with its reason: the behavioural model and its planted fault, and every row that the last
+run missed.
+
+## Layout
+
+The output stage and the bias block are drawn in KLayout from the kit's PCells, one script a block
+(layout/pa_output.py and layout/pa_bias.py), and the bias block abuts the output stage's west edge, where vbo_a,
+vbo_b and vco cross. The output array is two rows of ten columns. Each column holds a CE device with its CB device
+beside it, the two halves of each segment alternate along a row and swap between the rows, so each segment's halves
+share one centroid. The output stage's cascode base decaps return on dret, which pa.spice takes to ground through
+the estimated 20 pH strap. The driver, the inter-stage network and the balun are not drawn: their coils and
+transformer are lumped models, and every configuration takes them from their schematics (benches/pa.inc), which
+signoff notes as kit devices in no layout. Each drawn block has its own configuration with its locked rows
+(signoff/pa_output.toml and signoff/pa_bias.toml), and signoff/pa.toml judges the whole amplifier on both extracted
+blocks. The extraction is capacitance only, reduced for simulation as design note Cost of the extracted netlists
+describes.
+
+| Cell | Size (um) | Area (um2) | Wiring (fF) |
+|---|---|---|---|
+| pa_output | 256 x 221 | 56,576 | 1,385 |
+| pa_bias | 141 x 137 | 19,323 | 996 |
+
+Area and wiring capacitance are from the lvs and pex checks of signoff/pa_output.toml and signoff/pa_bias.toml
+(`signoff run signoff/CELL.toml --only drc,lvs,pex`). The wiring is the sum of the simulated netlist's capacitors,
+in which a coupling capacitor moved to ground counts at both of its nets.
+
+`make layout-plots` draws doc/plots/pa_output.png and doc/plots/pa_bias.png from the GDS.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | circuits/ | pa.spice (top level, with the strap that returns the output cascode base decaps to ground), one file per block, passives.spice (lumped coils and transformer with their winding loss) |
-| benches/ | ngspice decks of the sign-off configuration, with their shared fixture, drive and probes |
-| rfmeas/ | measurement code (numpy, scikit-rf) run after the benches, and the loop-gain bench |
-| tests/ | pytest for rfmeas |
-| signoff/ | pa.toml, the copied limits and the pending list |
+| benches/ | ngspice decks of the sign-off configurations, with their shared blocks, fixture, drive and probes |
+| rfmeas/ | measurement code (numpy, scikit-rf) run after the benches, the loop-gain bench and the reduction of the extracted netlists |
+| tests/ | pytest for rfmeas and the circuit files, and tests/faults/ (patches that plant deliberate bugs for the faults check) |
+| layout/ | one KLayout script per drawn block, and magic.toml, the configuration of Magic's extraction |
+| signoff/ | pa.toml, pa_output.toml and pa_bias.toml, the copied limits and the pending list |
 | crossings/ | configuration of `make crossings`, kept outside signoff/ so that CI does not run it |
 | doc/ | datasheet, design review, design notes (doc/notes/), the scripts behind the results tables and the curves, and the tables that `make own-corners`, `make feeds` and `make crossings` record |
 | .ci/ | run, the CI script |
