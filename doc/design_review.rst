@@ -208,8 +208,8 @@ Review of the first cut and of the revised plan
        time constant is now under 1 ns, and powerup takes a 50 ps maximum step. reltol stays at 1e-4, and trtol
        30 takes 40% fewer steps than the default for at most 0.01 dB. Own rows run in CI at their binding corner
        only.
-     - CPU tally printed by ``.ci/run``, against 45 CPU minutes for pa.toml. The CPU item is listed in
-       ``signoff/pending``.
+     - CPU tally printed by ``.ci/run`` for each configuration, against 45 CPU minutes for pa.toml and 60 for
+       the whole CI, and the CPU of each driven run in design note Transient step control.
    * - 19
      - The lumped coils and the transformer held their series resistance at its 9 GHz value, so Q rose with
        frequency to about 45 at 27 GHz, and the harmonic terminations that bound the peak Vce looked better than

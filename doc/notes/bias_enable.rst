@@ -65,6 +65,9 @@ Length   Result                                          Output power, settling 
 40 ns    inter-stage loaded on the collector side, vbd   ss_hot 16.81 dBm met; tt -0.052 dB (17.92 dBm),
          0.72 V below vcc (``make own-corners``)         ss_cold -0.072 dB (15.76 dBm), ff_cold -0.056 dB
                                                          (19.23 dBm, 3.38 V) over the window
+40 ns    drawn output stage and bias block, networks     ff_cold 19.58 dBm and 3.19 V met (-0.049 dB);
+         retuned for them (``.ci/run``, binding          ss_cold -0.075 dB (15.81 dBm) over the window
+         corners only)
 =======  ==============================================  =================================================
 
 The enable bench now runs 40 ns. At ss_cold, the corner that binds enable_pout, the output power at the end of

@@ -109,3 +109,11 @@ The least phase margin of the bias loops is 43.1 degrees at ff_cold (``signoff s
 --corner tt,ss_cold,ff_cold --samples 0``), in the segment A helper loop. The same loop gave 43.7 degrees at
 ff_cold with the schematic tuning of both networks on the same extracted netlists (rfmeas.loops in a scratch
 folder), so the miss comes with the extracted bias and the retune costs 0.7 degrees of it.
+
+Crossings
+---------
+
+``make crossings`` on the retuned networks (doc/crossings.md) found the high range's mu at 0.992 at 11.2 GHz at
+ff_cold_slow_passives (ff at -40 C with the slow passives), for both input modes, where the locked mu rows ask for
+1. The four corners of the sign-off keep it at 1.026 or more. The case is listed in signoff/pending and is not
+mended yet.

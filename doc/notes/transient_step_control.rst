@@ -109,3 +109,14 @@ at 9 GHz. Attempts on these two runs:
 2. trtol 30, above.
 3. trtol 45 and 60 on the same two decks: the 12 GHz run took 88 and 79 s and the enable run 93 s at 45, with
    the output power 0.004 and 0.011 dB lower. The enable run stays over budget, so trtol stays at 30.
+
+On the extracted netlists
+-------------------------
+
+With the output stage and the bias block drawn and the inter-stage network and balun retuned for them, the
+sign-off of pa.toml tallied 40.4 CPU minutes (``.ci/run`` on a fresh clone). The decks of that run, rerun as plain
+ngspice four at a time, took 85 s for enable at ff_cold, 81 s for lsig_hi at 12 GHz and ff_cold, 107 s for the two
+transients of range at ff_cold (56 and 50 s of analysis), 60 s for powerup at ff_cold, 61 s for enable at ss_cold
+52 s for lsig_hi at tt and for lsig_lo at ff_cold, and 46 s for the output bench of signoff/pa_output.toml at tt. Every driven transient is then under 1.5 CPU minutes, the
+enable run with the least room.
+
