@@ -6,8 +6,8 @@ Xlfn inn tap gnd coil l=0.7n q=15
 
 * loading for a low q, across the feed coils
 * the same rppd as the driver's tail resistor, so the base swing tracks the tail over the corners
-Xrap inp tap gnd rppd w=4u l=2.8u b=0  $ 200 ohm, sets the transimpedance and holds mu above 1 at ff with slow passives
-Xran inn tap gnd rppd w=4u l=2.8u b=0
+Xrap inp tap gnd rppd w=4u l=3.15u b=0  $ 222 ohm, sets the transimpedance
+Xran inn tap gnd rppd w=4u l=3.15u b=0
 
 * centre tap decap and feed
 * the feed keeps this tap apart from the balun's, whose shared node closed a common-mode loop.

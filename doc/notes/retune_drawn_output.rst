@@ -115,8 +115,11 @@ Crossings
 
 ``make crossings`` on the retuned networks (doc/crossings.md) found the high range's mu at 0.992 at 11.2 GHz at
 ff_cold_slow_passives (ff at -40 C with the slow passives), for both input modes, where the locked mu rows ask for
-1. The four corners of the sign-off keep it at 1.026 or more. The inter-stage loading then went from 222 to 200
-ohm (rppd, l = 2.8 um). ``signoff sim crossings/pa_crossings.toml sp_hi`` at the four crossings gave mu of at
-least 1.004 (ff_cold_slow_passives), and ``signoff sim signoff/pa.toml`` gave gain_hi 15.39 dB at ss_hot, mu 1.037
-at ss_cold, 14.48 dBm at 12 GHz and 15.61 dBm at 9 GHz at ss_cold, 193.2 mW at tt and 8.70 dBm in the low range at
-ss_cold (sp_hi, sp_lo, lsig_hi and lsig_lo, extracted output stage and bias).
+1. The four corners of the sign-off keep it at 1.026 or more. The case is listed in signoff/pending.
+
+A first attempt loaded the inter-stage with 200 ohm in place of 222 (rppd, l = 2.8 um). The sp_hi runs at the
+four crossings then gave mu of at least 1.004, and sp_hi, sp_lo, lsig_hi and lsig_lo at tt and ss_cold met their
+rows (gain_hi 15.39 dB at ss_hot, 14.48 dBm at 12 GHz at ss_cold). The whole sign-off of that circuit (``.ci/run``
+on a fresh clone) then failed at ff_cold: the lsig_hi, range and enable runs there did not settle, with the output
+power still rising by 0.057 dB over the settling window. The loading went back to 222 ohm, and the mu case stays
+open.
