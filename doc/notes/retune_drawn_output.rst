@@ -121,5 +121,27 @@ A first attempt loaded the inter-stage with 200 ohm in place of 222 (rppd, l = 2
 four crossings then gave mu of at least 1.004, and sp_hi, sp_lo, lsig_hi and lsig_lo at tt and ss_cold met their
 rows (gain_hi 15.39 dB at ss_hot, 14.48 dBm at 12 GHz at ss_cold). The whole sign-off of that circuit (``.ci/run``
 on a fresh clone) then failed at ff_cold: the lsig_hi, range and enable runs there did not settle, with the output
-power still rising by 0.057 dB over the settling window. The loading went back to 222 ohm, and the mu case stays
-open.
+power still rising by 0.057 dB over the settling window. The loading went back to 222 ohm.
+
+Two more attempts were run as sp_hi at the crossing (``signoff sim crossings/pa_crossings.toml sp_hi --corner
+ff_cold_slow_passives``) and sp_hi and lsig_hi at the sign-off's corners, each on a scratch change that was then
+undone:
+
+=====================================================  ==============  =============================================
+Change                                                 mu at the       Sign-off rows
+                                                       crossing
+=====================================================  ==============  =============================================
+none (222 ohm loading)                                 0.992           all met
+inter-stage loading 211 ohm                            0.998           not run
+driver cascode damping 40 or 60 ohm in place of 20     0.991, 0.990    gain_hi 15.50, 15.51 dB at ss_hot
+balun output coil 1.45 nH in place of 1.65             1.000           gain_hi 15.26 dB at ss_hot
+balun series cap 340 fF in place of 397                0.996           gain_hi 16.38 dB at ss_hot
+balun series cap 290 fF and output coil 1.3 nH         1.014           gain_hi 16.88 dB, mu 1.043 at ss_cold, but
+                                                                       the 6 GHz run at ff_cold unsettled (+0.053
+                                                                       dB), 14.19 dBm at 12 GHz at ss_cold and 3.33
+                                                                       V of peak Vce at ff_cold
+=====================================================  ==============  =============================================
+
+Every change that lifts mu at the crossing above 1 also leaves a run at ff_cold that has not settled to 0.05 dB
+within 25 ns, where the circuit as it stands settles to 0.036 dB at 9 GHz and 0.046 dB at 12 GHz. The fast cold
+runs have little settling margin, and the case stays open with its best figure, 1.014.
