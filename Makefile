@@ -53,13 +53,15 @@ sim: setup netlists
 lock:
 	signoff lock
 
+NETLISTS := extracted netlists of the output stage and bias block and schematics of the other blocks
+
 # own rows that CI runs at their binding corner only, here at every corner, failures too
 CORNERS := tt,ss_hot,ss_cold,ff_cold
 OWN_BENCHES := lsig_hi range enable
 own-corners: setup netlists
 	signoff sim $(CONFIG) $(OWN_BENCHES) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/own_corners \
 		> build/own_corners.log || true
-	{ printf '# Own rows at every corner\n\nFrom `make own-corners`, extracted netlists of the output stage and bias block and schematics of the other blocks. CI runs each of these rows at its binding corner only. Rows that the specification states at one corner (pdc_hi at tt) are shown here at every corner as well.\n\n'; \
+	{ printf '# Own rows at every corner\n\nFrom `make own-corners`, $(NETLISTS). CI runs each of these rows at its binding corner only. Rows that the specification states at one corner (pdc_hi at tt) are shown here at every corner as well.\n\n'; \
 		cat build/own_corners/spec/table.md; } > doc/own_corners.md
 
 # sp_hi and kick_hi at interior supply feeds, where a large decap can resonate in band
@@ -67,7 +69,7 @@ FEEDS := 0.05e-9,0.1e-9,0.2e-9
 feeds: setup netlists
 	signoff sim $(CONFIG) sp_hi kick_hi --at lfeed=$(FEEDS) --corner $(CORNERS) -j $(JOBS) --out build/feeds \
 		> build/feeds.log || true
-	{ printf '# Interior supply feeds\n\nFrom `make feeds`, extracted netlists of the output stage and bias block and schematics of the other blocks, with lfeed at %s H.\n\n' '$(FEEDS)'; \
+	{ printf '# Interior supply feeds\n\nFrom `make feeds`, $(NETLISTS), with lfeed at %s H.\n\n' '$(FEEDS)'; \
 		cat build/feeds/spec/table.md; } > doc/feeds.md
 
 # each block's shortest bench once at the crossings of the specification's ranges
@@ -75,7 +77,7 @@ CROSSINGS := ss_cold_fast_passives,ff_hot_low_supply,ff_cold_slow_passives,ss_ho
 crossings: setup netlists
 	signoff sim crossings/pa_crossings.toml bias driver output sp_hi --corner $(CROSSINGS) -j $(JOBS) \
 		--out build/crossings > build/crossings.log || true
-	{ printf '# Crossings\n\nFrom `make crossings`, extracted netlists of the output stage and bias block and schematics of the other blocks, at %s.\n\n' '$(CROSSINGS)'; \
+	{ printf '# Crossings\n\nFrom `make crossings`, $(NETLISTS), at %s.\n\n' '$(CROSSINGS)'; \
 		cat build/crossings/spec/table.md; printf '\nEvery figure that the benches printed:\n\n```\n'; \
 		grep -v '^row ' build/crossings.log; printf '```\n'; } > doc/crossings.md
 

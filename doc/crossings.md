@@ -28,9 +28,9 @@ driver ss_cold_fast_passives: vtd_v=0.89228, vbd_v=1.3131, vcd_v=1.7605, tail_id
 driver ff_hot_low_supply: vtd_v=0.78453, vbd_v=1.2269, vcd_v=1.7392, tail_idle_ma=6.5132, sdd11_6g_db=-10.24, sdd11_9g_db=-13.013, sdd11_12g_db=-14.73, gain_base_6g_db=-3.1025, gain_base_9g_db=-2.6631, gain_base_12g_db=0.48389, gain_pa_6g_db=19.999, gain_pa_9g_db=21.891, gain_pa_12g_db=24.579, real_part=-6.6394e-11..1.5531e-09, imag_part=-2.8909e-10..9.8884e-11, drive_current_9g_ma=4.348, vbase_peak_9g_v=0.12431, isum_mean=0.0064418, drv_mean_ratio=0.99112, vbc_tail_v=0.32526, vbc_pair_v=0.48445, vbc_cascode_v=0.20305, stack_headroom_v=0.10725, vbc_pair_end=0.46585, vbc_tail_end=0.31522, vbc_pair_settled_v=0.46586, vbc_tail_settled_v=0.31522, vcd_mean=1.726..1.7388, vcd_end=1.726, vcd_shift_mv=-13.232 and 16 more
 driver ff_cold_slow_passives: vtd_v=0.8713, vbd_v=1.2771, vcd_v=1.9087, tail_idle_ma=3.39, sdd11_6g_db=-12.253, sdd11_9g_db=-14.854, sdd11_12g_db=-16.326, gain_base_6g_db=-1.6698, gain_base_9g_db=-2.8726, gain_base_12g_db=1.2166, gain_pa_6g_db=24.977, gain_pa_9g_db=24.913, gain_pa_12g_db=28.967, real_part=-4.2096e-11..1.3977e-09, imag_part=-2.8451e-10..5.9836e-11, drive_current_9g_ma=2.4178, vbase_peak_9g_v=0.078349, isum_mean=0.0032972, drv_mean_ratio=0.97335, vbc_tail_v=0.45475, vbc_pair_v=0.44651, vbc_cascode_v=0.047084, stack_headroom_v=0.3057, vbc_pair_end=0.43296, vbc_tail_end=0.43333, vbc_pair_settled_v=0.43296, vbc_tail_settled_v=0.43333, vcd_mean=1.8977..1.9097, vcd_end=1.8977, vcd_shift_mv=-11.045 and 16 more
 driver ss_hot_high_supply: vtd_v=0.81204, vbd_v=1.3578, vcd_v=1.9169, tail_idle_ma=6.2818, sdd11_6g_db=-12.114, sdd11_9g_db=-14.627, sdd11_12g_db=-15.992, gain_base_6g_db=-2.6811, gain_base_9g_db=-2.484, gain_base_12g_db=-2.0814, gain_pa_6g_db=19.989, gain_pa_9g_db=21.196, gain_pa_12g_db=21.248, real_part=-7.3973e-11..1.2529e-09, imag_part=-4.4943e-11..3.3846e-10, drive_current_9g_ma=4.2185, vbase_peak_9g_v=0.13553, isum_mean=0.0061533, drv_mean_ratio=0.98639, vbc_tail_v=0.24357, vbc_pair_v=0.48772, vbc_cascode_v=0.19779, stack_headroom_v=0.10398, vbc_pair_end=0.46755, vbc_tail_end=0.22806, vbc_pair_settled_v=0.46755, vbc_tail_settled_v=0.22806, vcd_mean=1.9051..1.9167, vcd_end=1.9051, vcd_shift_mv=-11.824 and 16 more
-output ss_cold_fast_passives: vco_idle_v=1.2636, vbo_a_idle_v=0.865, vbo_b_idle_v=0.86502, zcm_max_0ph_ohm=4.2014, zcm_max_100ph_ohm=4.203, zcm_max_300ph_ohm=4.203, zcm_max_500ph_ohm=4.203, supply_resonance_ghz_vcc=1.0557, supply_resonance_q_vcc=0.22892, supply_peak_ohm_vcc=2.6391, supply_resonance_ghz_tap=0.79685, supply_resonance_q_tap=0.58906, supply_peak_ohm_tap=4.8922, real_part=-4.756e-11..1.1638e-09, imag_part=-2.2241e-10..5.3228e-10, pdc_late=0.14939, pdc_early=0.14895, vco_mean=1.2563..1.2625, vco_end=1.2612, pout_dbm=16.38, pdc_mw=149.39, vbase_peak_v=0.089178, cm_ratio=0.0067134, vco_shift_mv=-2.446, vco_worst_mv=-7.323, vce_ce_ap_v=0.52743, vce_ce_an_v=0.56391, vce_ce_bp_v=0.52938, vce_ce_bn_v=0.56425, vce_cb_ap_v=2.6001 and 15 more
-output ff_hot_low_supply: vco_idle_v=1.1041, vbo_a_idle_v=0.73869, vbo_b_idle_v=0.7387, zcm_max_0ph_ohm=4.2275, zcm_max_100ph_ohm=4.229, zcm_max_300ph_ohm=4.229, zcm_max_500ph_ohm=4.229, supply_resonance_ghz_vcc=1.0159, supply_resonance_q_vcc=0.25242, supply_peak_ohm_vcc=2.7119, supply_resonance_ghz_tap=0.78689, supply_resonance_q_tap=0.64236, supply_peak_ohm_tap=5.0657, real_part=-6.6394e-11..1.553e-09, imag_part=-1.4823e-10..8.6969e-10, pdc_late=0.2094, pdc_early=0.20907, vco_mean=1.0852..1.0914, vco_end=1.0912, pout_dbm=18.967, pdc_mw=209.4, vbase_peak_v=0.12431, cm_ratio=0.0061061, vco_shift_mv=-12.959, vco_worst_mv=-18.898, vce_ce_ap_v=0.55086, vce_ce_an_v=0.54053, vce_ce_bp_v=0.55369, vce_ce_bn_v=0.54026, vce_cb_ap_v=2.9037 and 15 more
-output ff_cold_slow_passives: vco_idle_v=1.2386, vbo_a_idle_v=0.85728, vbo_b_idle_v=0.85728, zcm_max_0ph_ohm=4.419, zcm_max_100ph_ohm=4.4211, zcm_max_300ph_ohm=4.4212, zcm_max_500ph_ohm=4.4212, supply_resonance_ghz_vcc=0.98599, supply_resonance_q_vcc=0.29616, supply_peak_ohm_vcc=2.4839, supply_resonance_ghz_tap=0.82671, supply_resonance_q_tap=0.32813, supply_peak_ohm_tap=4.4542, real_part=-4.2097e-11..1.5178e-09, imag_part=-2.8452e-10..3.6592e-10, pdc_late=0.20276, pdc_early=0.20178, vco_mean=1.2314..1.2383, vco_end=1.2371, pout_dbm=18.19, pdc_mw=202.76, vbase_peak_v=0.078352, cm_ratio=0.0047995, vco_shift_mv=-1.462, vco_worst_mv=-7.147, vce_ce_ap_v=0.54751, vce_ce_an_v=0.59162, vce_ce_bp_v=0.55001, vce_ce_bn_v=0.59178, vce_cb_ap_v=2.9956 and 15 more
-output ss_hot_high_supply: vco_idle_v=1.1574, vbo_a_idle_v=0.75752, vbo_b_idle_v=0.75758, zcm_max_0ph_ohm=4.4087, zcm_max_100ph_ohm=4.4098, zcm_max_300ph_ohm=4.4098, zcm_max_500ph_ohm=4.4098, supply_resonance_ghz_vcc=0.98599, supply_resonance_q_vcc=0.302, supply_peak_ohm_vcc=2.5105, supply_resonance_ghz_tap=0.81676, supply_resonance_q_tap=0.36542, supply_peak_ohm_tap=4.4697, real_part=-6.3985e-11..1.2529e-09, imag_part=-3.9668e-11..9.1508e-10, pdc_late=0.19996, pdc_early=0.19959, vco_mean=1.1461..1.1489, vco_end=1.1479, pout_dbm=17.37, pdc_mw=199.96, vbase_peak_v=0.13551, cm_ratio=0.0047507, vco_shift_mv=-9.512, vco_worst_mv=-11.307, vce_ce_ap_v=0.53019, vce_ce_an_v=0.54784, vce_ce_bp_v=0.53219, vce_ce_bn_v=0.54798, vce_cb_ap_v=2.8106 and 15 more
+output ss_cold_fast_passives: vco_idle_v=1.2636, vbo_a_idle_v=0.865, vbo_b_idle_v=0.86502, zcm_max_0ph_ohm=4.2014, zcm_max_100ph_ohm=4.203, zcm_max_300ph_ohm=4.203, zcm_max_500ph_ohm=4.203, supply_resonance_ghz_vcc=1.0557, supply_resonance_q_vcc=0.22892, supply_peak_ohm_vcc=2.6391, supply_resonance_ghz_tap=0.79685, supply_resonance_q_tap=0.58906, supply_peak_ohm_tap=4.8922, pout_dbm=16.369, pdc_mw=149.39, pae_pct=26.898, vce_peak_v=2.6001, vce_cb_an_v=2.5356, vce_cb_ap_v=2.6001, vce_cb_bn_v=2.5349, vce_cb_bp_v=2.5981, vce_ce_an_v=0.5639, vce_ce_ap_v=0.5274, vce_ce_bn_v=0.5642, vce_ce_bp_v=0.5294, vcb_peak_v=1.8363, vcb_cb_an_v=1.7901, vcb_cb_ap_v=1.8363, vcb_cb_bn_v=1.7899, vcb_cb_bp_v=1.836 and 13 more
+output ff_hot_low_supply: vco_idle_v=1.1041, vbo_a_idle_v=0.73869, vbo_b_idle_v=0.7387, zcm_max_0ph_ohm=4.2275, zcm_max_100ph_ohm=4.229, zcm_max_300ph_ohm=4.229, zcm_max_500ph_ohm=4.229, supply_resonance_ghz_vcc=1.0159, supply_resonance_q_vcc=0.25242, supply_peak_ohm_vcc=2.7119, supply_resonance_ghz_tap=0.78689, supply_resonance_q_tap=0.64236, supply_peak_ohm_tap=5.0657, pout_dbm=18.963, pdc_mw=209.4, pae_pct=36.104, vce_peak_v=2.9037, vce_cb_an_v=2.8577, vce_cb_ap_v=2.9037, vce_cb_bn_v=2.8573, vce_cb_bp_v=2.9015, vce_ce_an_v=0.5405, vce_ce_ap_v=0.5509, vce_ce_bn_v=0.5403, vce_ce_bp_v=0.5537, vcb_peak_v=2.2981, vcb_cb_an_v=2.2521, vcb_cb_ap_v=2.2981, vcb_cb_bn_v=2.2519, vcb_cb_bp_v=2.2978 and 13 more
+output ff_cold_slow_passives: vco_idle_v=1.2386, vbo_a_idle_v=0.85728, vbo_b_idle_v=0.85728, zcm_max_0ph_ohm=4.419, zcm_max_100ph_ohm=4.4211, zcm_max_300ph_ohm=4.4212, zcm_max_500ph_ohm=4.4212, supply_resonance_ghz_vcc=0.98599, supply_resonance_q_vcc=0.29616, supply_peak_ohm_vcc=2.4839, supply_resonance_ghz_tap=0.82671, supply_resonance_q_tap=0.32813, supply_peak_ohm_tap=4.4542, pout_dbm=18.186, pdc_mw=202.76, pae_pct=30.924, vce_peak_v=2.9956, vce_cb_an_v=2.9519, vce_cb_ap_v=2.9956, vce_cb_bn_v=2.952, vce_cb_bp_v=2.9937, vce_ce_an_v=0.5916, vce_ce_ap_v=0.5475, vce_ce_bn_v=0.5918, vce_ce_bp_v=0.55, vcb_peak_v=2.2364, vcb_cb_an_v=2.1989, vcb_cb_ap_v=2.2364, vcb_cb_bn_v=2.1987, vcb_cb_bp_v=2.2362 and 13 more
+output ss_hot_high_supply: vco_idle_v=1.1574, vbo_a_idle_v=0.75752, vbo_b_idle_v=0.75758, zcm_max_0ph_ohm=4.4087, zcm_max_100ph_ohm=4.4098, zcm_max_300ph_ohm=4.4098, zcm_max_500ph_ohm=4.4098, supply_resonance_ghz_vcc=0.98599, supply_resonance_q_vcc=0.302, supply_peak_ohm_vcc=2.5105, supply_resonance_ghz_tap=0.81676, supply_resonance_q_tap=0.36542, supply_peak_ohm_tap=4.4697, pout_dbm=17.362, pdc_mw=199.96, pae_pct=25.664, vce_peak_v=2.8106, vce_cb_an_v=2.7706, vce_cb_ap_v=2.8106, vce_cb_bn_v=2.7706, vce_cb_bp_v=2.8092, vce_ce_an_v=0.5478, vce_ce_ap_v=0.5302, vce_ce_bn_v=0.548, vce_ce_bp_v=0.5322, vcb_peak_v=2.1529, vcb_cb_an_v=2.1118, vcb_cb_ap_v=2.1529, vcb_cb_bn_v=2.1117, vcb_cb_bp_v=2.1527 and 13 more
 Not a sign-off. Configured netlists; runs in build/crossings/spec
 ```
