@@ -810,19 +810,19 @@ The drawn block's own rows, from signoff/pa_output.toml in the same run:
      - Status
    * - Output stage with the lumped balun into 50 ohm, driven at 9 GHz as the driver drives it at the +5 dBm input, output power
      - at least 14
-     - 15.838
+     - 15.829
      - dBm
      - ss_cold
-     - 15.838
-     - 19.59
+     - 15.829
+     - 19.585
      - met
    * - Output stage with the lumped balun into 50 ohm, driven as above, peak collector-emitter voltage of every output HBT
      - at most 3.5
-     - 3.2058
+     - 3.2059
      - V
      - ff_cold
      - 2.5449
-     - 3.2058
+     - 3.2059
      - met
 
 

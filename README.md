@@ -110,8 +110,8 @@ The drawn block's own rows, from signoff/pa_output.toml in the same run:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output stage with the lumped balun into 50 ohm, driven at 9 GHz as the driver drives it at the +5 dBm input, output power | at least 14 | 15.838 | dBm | ss_cold | 15.838 | 19.59 | met |
-| Output stage with the lumped balun into 50 ohm, driven as above, peak collector-emitter voltage of every output HBT | at most 3.5 | 3.2058 | V | ff_cold | 2.5449 | 3.2058 | met |
+| Output stage with the lumped balun into 50 ohm, driven at 9 GHz as the driver drives it at the +5 dBm input, output power | at least 14 | 15.829 | dBm | ss_cold | 15.829 | 19.585 | met |
+| Output stage with the lumped balun into 50 ohm, driven as above, peak collector-emitter voltage of every output HBT | at most 3.5 | 3.2059 | V | ff_cold | 2.5449 | 3.2059 | met |
 
 The drawn block's own rows, from signoff/pa_bias.toml in the same run:
 
@@ -190,8 +190,8 @@ whole run, the start included. What still moves after a burst start is the HBTs'
 in the kit's model is about 5.5 ns.
 
 The datasheet, doc/datasheet.rst, describes the bias and the supply. What is not built or not met yet stands in
-signoff/pending, each item with its reason: the behavioural model and its planted fault, and every row that the last
-run missed.
+signoff/pending, each item with its reason: the behavioural model and its planted fault, every row that the last
+run missed, the stability case that `make crossings` found at one crossing, and the missed stretch rows.
 
 ## Layout
 
