@@ -5,7 +5,7 @@ BENCH ?= sp_hi
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: setup test signoff sim lock readme plots own-corners feeds crossings layout netlists layout-plots
+.PHONY: setup test signoff sim lock readme plots own-corners feeds crossings layout netlists layout-plots band model-plots
 
 setup: $(VENV)/done
 
@@ -90,3 +90,20 @@ plots: setup netlists
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim $(CONFIG) sp_hi --corner tt
 	PYTHONPATH=. $(VENV)/bin/python doc/plot_sp.py build/signoff/pa.sim.sp_hi/spec/sp_hi/tt doc/plots/sp_hi.png "sp_hi at tt, extracted output stage and bias"
+
+# output power and PAE across the band at tt and ss_hot, failures too
+BAND := 6e9,7e9,8e9,9e9,10e9,11e9,12e9
+band: setup netlists
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim sweeps/pa_band.toml band --at f0=$(BAND) --corner tt,ss_hot --samples 0 -j $(JOBS) --out build/band \
+		> build/band.log || true
+	PYTHONPATH=. $(VENV)/bin/python doc/plot_band.py build/band/spec/band doc/plots/band.png \
+		"make band: lsig_hi at tt and ss_hot, $(NETLISTS)"
+
+# compression curves and modulated records of the model, from the model bench of the last whole sign-off
+MODEL_RUNS := build/signoff/pa/spec/model
+model-plots: setup
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib
+	PYTHONPATH=. $(VENV)/bin/python doc/plot_model.py $(addprefix $(MODEL_RUNS)/,tt ss_hot ss_cold ff_cold) \
+		--compression doc/plots/compression.png --evm doc/plots/evm.png \
+		--title "make signoff, model bench at each corner, $(NETLISTS)"

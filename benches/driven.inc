@@ -4,10 +4,5 @@
 .csparam f0={f0}
 .csparam tdrive={tdrive}
 .include pa.inc
-.include fixture.inc
-.include drive.inc
+.include drive_fixture.inc
 .include probes.inc
-
-rload out 0 50
-xdut inp inn out vcc 0 iref hi pa
-.save v(out) v(vsource) i(vsupply)

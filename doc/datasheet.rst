@@ -107,6 +107,81 @@ voltages are taken over the whole run, the start included. What still moves afte
 self-heating, whose time constant in the kit's model is about 5.5 ns. The settling test of the driven benches
 compares output power and DC power over two windows three such time constants apart.
 
+Typical performance
+-------------------
+
+Each curve names the run that made it. Every curve of the amplifier comes from transistors, with the output stage
+and the bias block extracted and the other blocks from their schematics, except the EVM and ACPR curves, which come
+from the behavioural model alone.
+
+.. figure:: plots/sp_hi.png
+
+   Mixed-mode gain, input match and stability of the high range at tt, from ``make plots``
+   (``signoff sim signoff/pa.toml sp_hi --corner tt``).
+
+.. figure:: plots/band.png
+
+   Output power and PAE at the +5 dBm drive from 6 to 12 GHz, high range, at tt and ss_hot, from ``make band``
+   (the lsig_hi deck at each frequency, ``signoff sim sweeps/pa_band.toml band``).
+
+.. figure:: plots/compression.png
+
+   Output power, gain and AM-PM against the available drive at 9 GHz, high range, at each corner. Filled markers
+   are the transistor points that the model was fitted to, open squares the check run at +5 dBm, and the lines the
+   model. From ``make model-plots`` on the model bench of the last ``make signoff``.
+
+.. figure:: plots/evm.png
+
+   EVM and ACPR of QPSK and 16-QAM records against average output power, from the model at each corner, by
+   ``make model-plots`` on the model bench of the last ``make signoff``. The dotted lines mark each corner's
+   saturated output.
+
+Behavioural model
+-----------------
+
+rfmeas/model.py holds a memoryless complex-baseband model of the high range at 9 GHz, for system simulation and for
+records too long for transistors. An input envelope x, scaled so that its squared magnitude is the available input
+power in watts, gives the output envelope
+
+.. math::
+
+   y = A(|x|)\, e^{j\Phi(|x|)}\, \frac{x}{|x|}, \qquad
+   A(r) = \frac{g r}{\left(1 + (g r / a)^{2p}\right)^{1/2p}}, \qquad
+   \Phi(r) = \phi_0 + \frac{\alpha r^2}{1 + \beta r^2}
+
+whose squared magnitude is the output power in watts into 50 ohm. The AM-AM conversion is Rapp's, with g the
+small-signal voltage gain, a the saturated output amplitude and p the sharpness of the knee. The AM-PM conversion is
+Saleh's, with the small-signal phase, an initial slope against input power and a knee.
+
+The model bench fits the model at every corner of the sign-off. It drives the amplifier at 9 GHz in the high range
+from 2 x 50 ohm at seven levels from -10 to +7 dBm available, each run 10 ns long from a burst start, and takes the
+output power and its phase against the source from the last ten cycles. AM-AM is fitted by a scan of p, in which the
+gain and the saturated amplitude follow from a linear least-squares problem (Rapp's equation is linear in the
+inverse powers of g and a), and AM-PM by a scan of the knee in the same way. A separate run at +5 dBm, 25 ns long,
+which the fit never sees and which must pass the settling test of the driven benches, is the check. The row
+model_pout holds the model's output power there within 0.5 dB of the transistors' at every corner, and model_psat
+holds the model's own output power at +5 dBm to 14 dBm at ss_cold, where the output power is lowest. The bench
+writes the parameters to model.json and the drive points to points.csv in its run folder
+(build/signoff/pa/spec/model/CORNER), and ``Model.from_json`` reads them back.
+
+The fit runs are shorter than the driven benches' 25 ns. They leave the HBTs' self-heating a little short of its
+end, and the bench prints the largest drift of a fit run over its last 4 ns as fit_drift_db. In an lsig_hi run at
+tt the output power 10 ns after the burst start was 0.018 dB below its value at 25 ns
+(``signoff sim signoff/pa.toml lsig_hi --corner tt``, extracted output stage and bias).
+
+The model holds at 9 GHz, in the high range and within the fitted drive range. It has no memory, while the HBTs'
+self-heating (about 5.5 ns) and the output bias (under 1 ns) respond within a symbol period of a 200 Msym/s record,
+so its EVM and ACPR leave those memory effects out. Saleh's AM-PM turns one way only. At ff_cold the transistors'
+phase turns by about 10 degrees between +3 and +6 dBm, more steeply than the form follows, and the bench prints the
+phase misfit as fit_phase_rms_deg.
+
+The modulated records are seeded QPSK and 16-QAM streams of 4096 symbols at 200 Msym/s, shaped by a
+root-raised-cosine filter with a roll-off of 0.35 and sampled 8 times a symbol (rfmeas/modulation.py). EVM is taken
+after the matched filter at the symbol instants, with one best-fitting complex gain removed, and ACPR is the worse
+adjacent channel, (1 + roll-off) times the symbol rate wide, against the main channel. The model bench prints both
+for both schemes at an average output power 6 dB below the model's saturated output, and the results give them at
+each corner.
+
 Bias
 ----
 
@@ -851,12 +926,6 @@ The drawn block's own rows, from signoff/pa_bias.toml in the same run:
 
 .. end of results
 
-.. figure:: plots/sp_hi.png
-
-   Mixed-mode gain, input match and stability of the high range at tt, from ``make plots``
-   (``signoff sim signoff/pa.toml sp_hi --corner tt``, extracted output stage and bias, schematics of the other
-   blocks).
-
 The figures in the results tables come from the extracted netlists of the output stage and the bias block and the
-schematics of the driver, the inter-stage network and the balun, which are never drawn. Figures quoted from design
-notes name their run and netlist. The behavioural model is not built yet and stands in signoff/pending.
+schematics of the driver, the inter-stage network and the balun, which are never drawn, except the rows and
+columns that name the model. Figures quoted from design notes name their run and netlist.

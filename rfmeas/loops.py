@@ -82,6 +82,17 @@ def parse(text):
     return subcircuits, outside
 
 
+def assemble(netlist, top, blocks):
+    """The configured cells, the top cell, and each cell of the block files that the configuration does not list."""
+    text = pathlib.Path(netlist).read_text() + "\n" + pathlib.Path(top).read_text()
+    listed, _ = parse(text)
+    for block in blocks:
+        for name, cell in parse(pathlib.Path(block).read_text())[0].items():
+            if name not in listed:
+                text += "\n" + "\n".join([" ".join([".subckt", cell.name, *cell.ports, *cell.parameters]), *cell.lines, ".ends"])
+    return text
+
+
 def nodes_of(line):
     """The nodes of an element line, and for an instance its subcircuit name."""
     words = [word for word in line.split() if "=" not in word]
@@ -327,12 +338,7 @@ def arguments(argv=None):
 
 def run(options, netlist, header, folder):
     """Print each loop's margin in each range and the least of them; False where any loop failed."""
-    text = pathlib.Path(netlist).read_text() + "\n" + pathlib.Path(options.top).read_text()
-    listed, _ = parse(text)
-    for block in options.blocks:
-        for name, cell in parse(pathlib.Path(block).read_text())[0].items():
-            if name not in listed:
-                text += "\n" + "\n".join([" ".join([".subckt", cell.name, *cell.ports, *cell.parameters]), *cell.lines, ".ends"])
+    text = assemble(netlist, options.top, options.blocks)
     fixture = pathlib.Path(options.fixture).resolve()
     top_nodes = fixture_nodes(fixture, options.instance, options.cell)
     start, stop, points = options.sweep.split(",")

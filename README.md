@@ -17,6 +17,11 @@ matches 50 ohm over the octave, with the balun's leakage and magnetizing inducta
 collectors' second harmonic and common mode are terminated on chip at the balun's centre tap, and a damper at the
 supply entry keeps the on-chip decoupling from ringing with the supply feed.
 
+A memoryless complex-baseband model (rfmeas/model.py, Rapp AM-AM and Saleh AM-PM) is fitted at every corner of the
+sign-off to transistor drive points at 9 GHz, and checked against a transistor run at +5 dBm that the fit never
+sees. It carries the compression curves and the EVM and ACPR of QPSK and 16-QAM records, which are figures of the
+model alone. The datasheet, doc/datasheet.rst, describes the model and shows the main curves.
+
 ```
                                vcc                                           vcc
                                 |                                             |
@@ -133,7 +138,9 @@ make setup test
 `signoff` is a tool the project needs, installed on the machine. Only its last line SIGNOFF PASS means signed off.
 SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which CI prints. One
 bench at one corner runs with `make sim BENCH=lsig_hi CORNER=tt`. `make readme` copies the results of the last
-sign-off into this file and the datasheet, and `make plots` redraws the datasheet's curves. The longer sweeps that CI
+sign-off into this file and the datasheet. The datasheet's curves come from `make plots` (small-signal gain, match
+and mu at tt), `make band` (output power and PAE from 6 to 12 GHz at tt and ss_hot), `make model-plots` (compression
+and modulated records, from the model bench of the last sign-off) and `make layout-plots`. The longer sweeps that CI
 does not run are `make own-corners` (the project's own rows at every corner), `make feeds` (interior supply feeds)
 and `make crossings` (the crossings of the specification's ranges), and each records its table in doc/. The set-up
 needs python3 with venv, ngspice, KLayout, Magic and the IHP SG13G2 kit under $PDK_ROOT. scikit-rf, numpy and pytest
@@ -189,9 +196,10 @@ slow ramp. Every driven bench starts its drive in that way and takes the peak co
 whole run, the start included. What still moves after a burst start is the HBTs' self-heating, whose time constant
 in the kit's model is about 5.5 ns.
 
-The datasheet, doc/datasheet.rst, describes the bias and the supply. What is not built or not met yet stands in
-signoff/pending, each item with its reason: the behavioural model and its planted fault, every row that the last
-run missed, the stability case that `make crossings` found at one crossing, and the missed stretch rows.
+The datasheet, doc/datasheet.rst, describes the bias, the supply and the behavioural model. What is not met stands in
+signoff/pending, each item with its reason and the design note that records three attempts at it: enable_pout at
+ss_cold, the stability case that `make crossings` found at one crossing, and the missed stretch rows of the
+small-signal bandwidth.
 
 ## Layout
 
@@ -224,10 +232,10 @@ in which a coupling capacitor moved to ground counts at both of its nets.
 |---|---|
 | circuits/ | pa.spice (top level, with the strap that returns the output cascode base decaps to ground), one file per block, passives.spice (lumped coils and transformer with their winding loss) |
 | benches/ | ngspice decks of the sign-off configurations, with their shared blocks, fixture, drive and probes |
-| rfmeas/ | measurement code (numpy, scikit-rf) run after the benches, the loop-gain bench and the reduction of the extracted netlists |
+| rfmeas/ | measurement code (numpy, scikit-rf) run after the benches, the loop-gain bench, the behavioural model with its bench and modulated records, and the reduction of the extracted netlists |
 | tests/ | pytest for rfmeas and the circuit files, and tests/faults/ (patches that plant deliberate bugs for the faults check) |
 | layout/ | one KLayout script per drawn block, and magic.toml, the configuration of Magic's extraction |
 | signoff/ | pa.toml, pa_output.toml and pa_bias.toml, the copied limits and the pending list |
-| crossings/ | configuration of `make crossings`, kept outside signoff/ so that CI does not run it |
+| crossings/, sweeps/ | configurations of `make crossings` and `make band`, kept outside signoff/ so that CI does not run them |
 | doc/ | datasheet, design review, design notes (doc/notes/), the scripts behind the results tables and the curves, and the tables that `make own-corners`, `make feeds` and `make crossings` record |
 | .ci/ | run, the CI script |
