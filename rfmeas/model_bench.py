@@ -6,18 +6,25 @@ import csv
 import dataclasses
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
 import numpy
 
 from . import model, modulation, transient
-from .loops import FAILURE, LoopError, assemble
+from .loops import LoopError, assemble
 from .wrdata import TableError, column, read_table
 
 
 # the modulated records' average output power, below the model's saturated output
 RECORD_BACKOFF_DB = 6.0
+
+
+# klu reports its first failed Newton attempt at the operating point as a singular matrix, and gmin stepping
+# then finds the point, so only a failed stepping counts
+FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|stepping failed|"
+                     r"is not a valid .* line|undefined parameter|unable to open input file")
 
 
 class BenchError(ValueError):
@@ -39,6 +46,7 @@ def deck(header, cells, fixture, drive_dbm, tstep, tstop):
 .include "{header}"
 .include "{cells}"
 .include "{fixture}"
+.option klu
 * after the fixture, where it takes the place of the +5 dBm of drive.inc
 .param pin_dbm={drive_dbm}
 .csparam f0={{f0}}
@@ -55,13 +63,17 @@ wrdata point.txt v(out) v(sourcep) v(sourcen) v(vsource) i(vsupply) frequency
 """
 
 
+def failed(log):
+    return FAILURE.search(log) is not None
+
+
 def simulate(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "point.sp").write_text(text)
     (folder / "point.txt").unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "point.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or FAILURE.search(done.stdout + done.stderr):
+    if done.returncode != 0 or failed(done.stdout + done.stderr):
         raise BenchError(f"ngspice failed, see {folder / 'point.log'}")
     return read_table(folder / "point.txt")
 

@@ -94,3 +94,12 @@ def test_bench_without_its_environment_fails(monkeypatch, capsys):
     monkeypatch.setattr("sys.argv", ["model_bench"])
     assert model_bench.main() == 1
     assert "SIGNOFF_NETLIST" in capsys.readouterr().err
+
+
+def test_operating_point_found_by_gmin_stepping_is_no_failure():
+    found = "Warning: singular matrix:  check node xdut.vtd\nNote: Starting dynamic gmin stepping\n" \
+            "Note: Dynamic gmin stepping completed\n"
+    assert not model_bench.failed(found)
+    assert model_bench.failed(found.replace("completed", "failed"))
+    assert model_bench.failed("Error: no such vector out\n")
+    assert model_bench.failed("doAnalyses: TRAN:  Timestep too small; time = 1.2e-09\n")

@@ -68,13 +68,14 @@ Length   Result                                          Output power, settling 
 40 ns    drawn output stage and bias block, networks     ff_cold 19.58 dBm and 3.19 V met (-0.049 dB);
          retuned for them (``.ci/run``, binding          ss_cold -0.075 dB (15.81 dBm) over the window
          corners only)
+50 ns    the same, at ss_cold only, klu solver           15.80 dBm met (-0.031 dB), 96 CPU seconds
+55 ns    the same                                        15.80 dBm met (-0.020 dB), 106 CPU seconds
 =======  ==============================================  =================================================
 
-The enable bench now runs 40 ns. At ss_cold, the corner that binds enable_pout, the output power at the end of
-the run is 15.76 dBm, above the row's 14 dBm, but still falling, and at ff_cold, the corner that binds
-enable_vce_peak, the peak Vce over the whole run is 3.38 V, under the row's 3.5 V, with the output power still
-moving. Both rows are listed as unmet in signoff/pending, since an unsettled run gives no figure. A 40 ns run
-costs 1.8 to 3.0 CPU minutes, over the 1.5 minutes that a driven run is allowed. What would end
-the tail is an output bias that depends less on vbo_a, which is also what the mismatch runs ask for (output
-power from 14.1 to 16.9 dBm over five mismatch samples at ss_hot, from ``signoff sim`` with the lsig_hi bench,
-schematic, before the changes above).
+The enable bench runs 40 ns at ff_cold, the corner that binds enable_vce_peak, where the run settles, and the row
+enable_pout runs it for 50 ns at ss_cold, its binding corner (``signoff sim signoff/pa.toml enable --corner
+ss_cold --at tstop=50e-9,55e-9``, extracted output stage and bias, two runs at once). The longer run costs more
+than the 1.5 CPU minutes that a driven run is allowed, which the klu solver (design note Transient step
+control) made room for in the whole sign-off. What would shorten the tail is an output bias that depends less on
+vbo_a, which is also what the mismatch runs ask for (output power from 14.1 to 16.9 dBm over five mismatch
+samples at ss_hot, from ``signoff sim`` with the lsig_hi bench, schematic, before the changes above).

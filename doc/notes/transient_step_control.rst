@@ -120,3 +120,22 @@ transients of range at ff_cold (56 and 50 s of analysis), 60 s for powerup at ff
 52 s for lsig_hi at tt and for lsig_lo at ff_cold, and 46 s for the output bench of signoff/pa_output.toml at tt. Every driven transient is then under 1.5 CPU minutes, the
 enable run with the least room.
 
+
+With the behavioural model
+--------------------------
+
+The model bench added 16.5 CPU minutes over the four corners and the planted slip that it catches about 2.4 more,
+and the sign-off of pa.toml tallied 59.0 CPU minutes, 65.2 for the whole CI (``.ci/run`` on a fresh clone at
+8b4c0bf). The same machine was slower than the one of the runs above: the lsig_hi deck at tt took 58.6 s alone as
+plain ngspice, against 62 s inside the sign-off, and the largest transients of that run took 114 s (enable at
+ff_cold), 113 s (lsig_hi at 12 GHz, ff_cold) and 90 s (lsig_hi at 12 GHz ss_cold, powerup at ff_cold).
+
+The driven decks and the model's drive points now solve with klu (``.option klu`` in benches/driven.inc and in the
+model bench's decks). The lsig_hi deck at tt took 41.9 s alone against 58.6 s, and a whole ``signoff run
+signoff/pa.toml --only spec`` with klu gave every row's figure at every corner within 0.1% of the run above
+(137 figures compared; 39.3 CPU minutes against about 56 for the same checks). klu reports a singular matrix
+where the first Newton attempt at the operating point fails, and gmin stepping then finds the operating point, as
+it does with the default solver after its own failed first attempt. Every run of both sign-offs completed its
+dynamic gmin stepping. The model bench therefore fails on a failed stepping rather than on the warning. The small-signal
+decks keep the default solver: with klu the loops bench's operating points at ff_cold ended in that warning,
+which the loops bench counts as a failure.
