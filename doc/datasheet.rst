@@ -153,26 +153,26 @@ small-signal voltage gain, a the saturated output amplitude and p the sharpness 
 Saleh's, with the small-signal phase, an initial slope against input power and a knee.
 
 The model bench fits the model at every corner of the sign-off. It drives the amplifier at 9 GHz in the high range
-from 2 x 50 ohm at seven levels from -10 to +7 dBm available, each run 10 ns long from a burst start, and takes the
-output power and its phase against the source from the last ten cycles. AM-AM is fitted by a scan of p, in which the
-gain and the saturated amplitude follow from a linear least-squares problem (Rapp's equation is linear in the
-inverse powers of g and a), and AM-PM by a scan of the knee in the same way. A separate run at +5 dBm, 25 ns long,
-which the fit never sees and which must pass the settling test of the driven benches, is the check. The row
-model_pout holds the model's output power there within 0.5 dB of the transistors' at every corner, and model_psat
-holds the model's own output power at +5 dBm to 14 dBm at ss_cold, where the output power is lowest. The bench
-writes the parameters to model.json and the drive points to points.csv in its run folder
-(build/signoff/pa/spec/model/CORNER), and ``Model.from_json`` reads them back.
+from 2 x 50 ohm at six levels from -10 to +7 dBm available (-10, -6, -2, 1, 3 and 7 dBm), each run 8 ns long
+from a burst start, and takes the output power and its phase against the source from the last ten cycles. AM-AM
+is fitted by a scan of p, in which the gain and the saturated amplitude follow from a linear least-squares problem
+(Rapp's equation is linear in the inverse powers of g and a), and AM-PM by a scan of the knee in the same way. A
+separate run at +5 dBm, 25 ns long, which the fit never sees and which must pass the settling test of the driven
+benches, is the check. The row model_pout holds the model's output power there within 0.5 dB of the transistors'
+at every corner, and model_psat holds the model's own output power at +5 dBm to 14 dBm at ss_cold, where the
+output power is lowest. The bench writes the parameters to model.json and the drive points to points.csv in its run
+folder (build/signoff/pa/spec/model/CORNER), and ``Model.from_json`` reads them back.
 
 The fit runs are shorter than the driven benches' 25 ns. They leave the HBTs' self-heating a little short of its
 end, and the bench prints the largest drift of a fit run over its last 4 ns as fit_drift_db. In an lsig_hi run at
-tt the output power 10 ns after the burst start was 0.018 dB below its value at 25 ns
+tt the output power 8 ns after the burst start was 0.027 dB below its value at 25 ns
 (``signoff sim signoff/pa.toml lsig_hi --corner tt``, extracted output stage and bias).
 
 The model holds at 9 GHz, in the high range and within the fitted drive range. It has no memory, while the HBTs'
 self-heating (about 5.5 ns) and the output bias (under 1 ns) respond within a symbol period of a 200 Msym/s record,
 so its EVM and ACPR leave those memory effects out. Saleh's AM-PM turns one way only. At ff_cold the transistors'
-phase turns by about 10 degrees between +3 and +6 dBm, more steeply than the form follows, and the bench prints the
-phase misfit as fit_phase_rms_deg.
+phase turns by about 11 degrees between +3 and +7 dBm, more steeply than the form follows, and the bench prints the
+phase misfit as fit_phase_rms_deg (model bench of the last sign-off, transistor points at ff_cold).
 
 The modulated records are seeded QPSK and 16-QAM streams of 4096 symbols at 200 Msym/s, shaped by a
 root-raised-cosine filter with a roll-off of 0.35 and sampled 8 times a symbol (rfmeas/modulation.py). EVM is taken

@@ -98,9 +98,10 @@ Review of the plan
      - Seventeen long transients and a slow model bench do not fit 30 minutes of CI on 8 cores.
      - medium
      - Driven runs start from the operating point and last 25 ns, powerup takes a 50 ps maximum step for its
-       undriven start, and own rows run in CI at their binding corner only. The targets of 1.5 CPU minutes for an
-       lsig run and 8 a corner for the model bench are not shown to be met. The CPU item, the model bench and the
-       planted faults are listed in ``signoff/pending``.
+       undriven start, and own rows run in CI at their binding corner only. The driven decks solve with klu. The
+       model bench took at most 3.6 CPU minutes a corner and the whole CI 56.0 CPU minutes (``.ci/run`` at
+       37a2847, before the model's fit runs were shortened). Three driven transients took more than 1.5 CPU
+       minutes in that run and stand in ``signoff/pending``.
      - CPU tally of each configuration printed by ``.ci/run``
 
 Review of the first cut and of the revised plan
@@ -272,8 +273,7 @@ Review of the first cut and of the revised plan
      - Own rows run in CI at their binding corner only, and ``make own-corners`` runs them at the other corners.
        Interior feeds and the crossings of the specification's ranges are the targets ``make feeds`` and
        ``make crossings``, which CI does not run. The references are built of HBTs and rppd.
-     - CPU tally printed by ``.ci/run``. The model bench, the drawn blocks and the faults, which will add to it,
-       are listed in ``signoff/pending``.
+     - CPU tally printed by ``.ci/run``
 
 Found during design
 -------------------

@@ -139,3 +139,13 @@ it does with the default solver after its own failed first attempt. Every run of
 dynamic gmin stepping. The model bench therefore fails on a failed stepping rather than on the warning. The small-signal
 decks keep the default solver: with klu the loops bench's operating points at ff_cold ended in that warning,
 which the loops bench counts as a failure.
+
+The next whole sign-off, with klu (``.ci/run`` on a fresh clone at 37a2847), tallied 49.8 CPU minutes for pa.toml
+and 56.0 for the whole CI, against the 39.3 of the run above, which had no faults check and the shorter enable run.
+The model bench took 139 to 215 s a corner. Its fit runs were then cut from seven levels of 10 ns to six of 8 ns,
+which took 2.6 CPU minutes a corner at ff_cold and ss_cold (``signoff sim signoff/pa.toml model --corner
+ff_cold,ss_cold``) against 3.6 and 2.8, with the model 0.20 dB from the transistors at ff_cold against 0.14.
+Three transients of that sign-off still took more than 1.5 CPU minutes: enable at ff_cold (105 s), enable at
+ss_cold over 50 ns (101 s) and lsig_hi at 12 GHz and ff_cold (95 s). Across the runs of this note the same decks
+varied by up to 15% in CPU time on the same machine.
+

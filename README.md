@@ -196,9 +196,9 @@ whole run, the start included. What still moves after a burst start is the HBTs'
 in the kit's model is about 5.5 ns.
 
 The datasheet, doc/datasheet.rst, describes the bias, the supply and the behavioural model. What is not met stands in
-signoff/pending, each item with its reason and the design note that records three attempts at it: enable_pout at
-ss_cold, the stability case that `make crossings` found at one crossing, and the missed stretch rows of the
-small-signal bandwidth.
+signoff/pending, each item with its reason and the design note that records the attempts at it: the stability case
+that `make crossings` found at one crossing, the missed stretch rows of the small-signal bandwidth, and three
+driven transients that take more than 1.5 CPU minutes.
 
 ## Layout
 
