@@ -318,22 +318,54 @@ PMOS feeds stand side by side on one gate line, and the tail reference's replica
 Pins
 ~~~~
 
-=======  =========  ======  =========  =====================================================
-Cell     Port       Edge    Layer      Note
-=======  =========  ======  =========  =====================================================
-output   inp, inn   south   TopMetal2  where the lumped inter-stage model attaches
-output   outp, outn east    TopMetal2  where the lumped balun model attaches
-output   vbo_a,     west    Metal3     abut the bias block's east pins
-         vbo_b, vco
-output   gnd        west    TopMetal2  emitters and substrate ties
-output   dret       north   TopMetal2  cascode base decap return, apart from gnd in the cell
-bias     vbo_a,     east    Metal3     abut the output stage
-         vbo_b, vco
-bias     vcc, gnd,  west    Metal3
-         vtd, vbd,
-         vcd
-bias     iref, hi   north   Metal2
-=======  =========  ======  =========  =====================================================
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Port
+     - Edge
+     - Layer
+     - Note
+   * - output
+     - inp, inn
+     - south
+     - TopMetal2
+     - where the lumped inter-stage model attaches
+   * - output
+     - outp, outn
+     - east
+     - TopMetal2
+     - where the lumped balun model attaches
+   * - output
+     - vbo_a, vbo_b, vco
+     - west
+     - Metal3
+     - abut the bias block's east pins
+   * - output
+     - gnd
+     - west
+     - TopMetal2
+     - emitters and substrate ties
+   * - output
+     - dret
+     - north
+     - TopMetal2
+     - cascode base decap return, apart from gnd in the cell
+   * - bias
+     - vbo_a, vbo_b, vco
+     - east
+     - Metal3
+     - abut the output stage
+   * - bias
+     - vcc, gnd, vtd, vbd, vcd
+     - west
+     - Metal3
+     -
+   * - bias
+     - iref, hi
+     - north
+     - Metal2
+     -
 
 Every port is labelled on its metal in the top cell. pa.spice returns dret to gnd through the estimated 20 pH of the
 strap, because the extraction holds no inductance.
@@ -367,6 +399,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
    :header-rows: 1
 
    * - Row
+     - Source
      - Limit
      - Worst
      - Unit
@@ -375,6 +408,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - Greatest
      - Status
    * - Small-signal gain, 6 to 12 GHz, high range
+     - extracted
      - at least 15
      - 15.479
      - dB
@@ -383,6 +417,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 19.987
      - met
    * - Psat at 9 GHz, +5 dBm drive, high range
+     - extracted
      - at least 14
      - 15.79
      - dBm
@@ -391,14 +426,16 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 19.566
      - met
    * - Psat at 9 GHz, +5 dBm drive, low range
+     - extracted
      - at least 8
-     - 8.851
+     - 8.8507
      - dBm
      - ss_cold
-     - 8.851
+     - 8.8507
      - 12.527
      - met
    * - PAE at 9 GHz, +5 dBm drive, high range
+     - extracted
      - at least 15
      - 24.232
      - %
@@ -407,6 +444,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 38.047
      - met
    * - Stability mu above 1, 0.1 to 30 GHz, differential input, high range
+     - extracted
      - at least 1
      - 1.0258
      - 
@@ -415,6 +453,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 1.0669
      - met
    * - Stability mu above 1, 0.1 to 30 GHz, common-mode input, high range
+     - extracted
      - at least 1
      - 1.026
      - 
@@ -423,6 +462,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 1.0669
      - met
    * - Stability mu above 1, 0.1 to 30 GHz, differential input, low range
+     - extracted
      - at least 1
      - 1.0669
      - 
@@ -431,6 +471,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 1.0669
      - met
    * - Stability mu above 1, 0.1 to 30 GHz, common-mode input, low range
+     - extracted
      - at least 1
      - 1.0669
      - 
@@ -439,6 +480,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 1.0669
      - met
    * - Peak collector-emitter voltage of every output HBT, +5 dBm drive, high range
+     - extracted
      - at most 3.5
      - 3.21
      - V
@@ -447,6 +489,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 3.21
      - met
    * - Peak collector-emitter voltage of every output HBT, +5 dBm drive, low range
+     - extracted
      - at most 3.5
      - 2.4225
      - V
@@ -455,6 +498,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 2.4225
      - met
    * - Peak collector-emitter voltage of every output HBT with mismatch, +5 dBm drive, high range
+     - extracted
      - at most 3.5
      - 2.8148
      - V
@@ -463,6 +507,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 2.8148
      - met
    * - DC power at the +5 dBm drive, high range
+     - extracted
      - at most 200
      - 196.62
      - mW
@@ -471,6 +516,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 196.62
      - met
    * - Whole PA from power-up, output power at 9 GHz, +5 dBm drive, high range, typical
+     - extracted
      - at least 14
      - 18.139
      - dBm
@@ -479,6 +525,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 18.139
      - met
    * - Whole PA from power-up, output power at 9 GHz, +5 dBm drive, high range
+     - extracted
      - at least 14
      - 15.791
      - dBm
@@ -487,14 +534,16 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 19.567
      - met
    * - Behavioural model against the transistors, output power at the +5 dBm drive
+     - model, fitted to extracted
      - at most 0.5
-     - 
+     - 0.1976
      - dB
-     - 
-     - 
-     - 
-     - not measured
+     - ff_cold
+     - 0.005
+     - 0.1976
+     - met
    * - Input reflection to 100 ohms differential, 6 to 12 GHz
+     - extracted
      - at most -8
      - -10.341
      - dB
@@ -503,6 +552,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - -10.341
      - met (stretch)
    * - Lower 3 dB edge of the small-signal gain
+     - extracted
      - at most 5
      - 9.347
      - GHz
@@ -511,6 +561,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 9.347
      - missed (stretch)
    * - Upper 3 dB edge of the small-signal gain
+     - extracted
      - at least 13
      - 12.016
      - GHz
@@ -518,7 +569,17 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 12.016
      - 13.495
      - missed (stretch)
+   * - Behavioural model's output power at the +5 dBm drive, 9 GHz, high range
+     - model, fitted to extracted
+     - at least 14
+     - 15.795
+     - dBm
+     - ss_cold
+     - 15.795
+     - 15.795
+     - met
    * - Driver mean collector current at the +5 dBm drive over its quiescent current, high range
+     - extracted
      - at most 1.5
      - 0.9849
      - 
@@ -527,6 +588,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 0.9849
      - met
    * - Segment B base bias in the low range, driven
+     - extracted
      - at most 0.1
      - -0
      - V
@@ -535,6 +597,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - -0
      - met
    * - Ring-down after current kicks into the centre taps, collectors and cascode bases, high range
+     - extracted
      - at most -6
      - -46.7
      - dB
@@ -543,6 +606,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - -46.7
      - met
    * - Ring-down after current kicks into the centre taps, collectors and cascode bases, low range
+     - extracted
      - at most -6
      - -46.75
      - dB
@@ -551,6 +615,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - -46.75
      - met
    * - Drain-source voltage left to the PMOS feeds of the output reference branches
+     - extracted
      - at least 0.15
      - 0.19664
      - V
@@ -559,6 +624,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 0.43921
      - met
    * - Drain-source voltage left to the PMOS feed of the driver reference branch
+     - extracted
      - at least 0.15
      - 1.0044
      - V
@@ -567,6 +633,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 1.2168
      - met
    * - Collector common mode over differential at 9 GHz, driven, high range
+     - extracted
      - at most 0.05
      - 0.0061
      - 
@@ -575,6 +642,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 0.0061
      - met
    * - Largest excursion of the vco and vcd one-cycle mean under the +5 dBm drive, high range
+     - extracted
      - at most 20
      - 13.396
      - mV
@@ -583,6 +651,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 13.396
      - met
    * - Peak collector-base voltage of every output HBT (the kit's vbc_max), +5 dBm drive, high range
+     - extracted
      - at most 5.1
      - 2.4919
      - V
@@ -591,6 +660,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 2.4919
      - met
    * - Peak collector-base voltage of every output HBT (the kit's vbc_max), +5 dBm drive, low range
+     - extracted
      - at most 5.1
      - 1.6407
      - V
@@ -599,6 +669,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 1.6407
      - met
    * - Driver stack headroom, the saturation edge at the bench temperature less the largest forward base-collector voltage of tail, pair and cascode, settled
+     - extracted
      - at least 0.1
      - 0.1128
      - V
@@ -607,14 +678,16 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 0.2211
      - met
    * - Output power at 6 GHz, +5 dBm drive, high range
+     - extracted
      - at least 14
-     - 15.225
+     - 15.224
      - dBm
      - ff_cold f0=6000000000.0
-     - 15.225
-     - 15.225
+     - 15.224
+     - 15.224
      - met
    * - Output power at 12 GHz, +5 dBm drive, high range
+     - extracted
      - at least 14
      - 14.802
      - dBm
@@ -623,6 +696,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 14.802
      - met
    * - Peak collector-emitter voltage of every output HBT at 6 GHz, +5 dBm drive, high range
+     - extracted
      - at most 3.5
      - 3.0696
      - V
@@ -631,6 +705,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 3.0696
      - met
    * - Peak collector-emitter voltage of every output HBT at 12 GHz, +5 dBm drive, high range
+     - extracted
      - at most 3.5
      - 3.1561
      - V
@@ -639,6 +714,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 3.1561
      - met
    * - Peak collector-emitter voltage of every output HBT with no supply feed inductance, +5 dBm drive, high range
+     - extracted
      - at most 3.5
      - 3.1985
      - V
@@ -647,6 +723,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 3.1985
      - met
    * - Peak collector-emitter voltage of every output HBT with 0.5 nH of supply feed, +5 dBm drive, high range
+     - extracted
      - at most 3.5
      - 3.2159
      - V
@@ -655,14 +732,16 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 3.2159
      - met
    * - High range over low range output power at the +5 dBm drive
+     - extracted
      - at least 4
-     - 7.0388
+     - 7.0387
      - dB
      - ff_cold
-     - 7.0388
-     - 7.0388
+     - 7.0387
+     - 7.0387
      - met
    * - Low-range DC power over high-range DC power at the +5 dBm drive
+     - extracted
      - at most 0.6
      - 0.5254
      - 
@@ -671,22 +750,25 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 0.5254
      - met
    * - Output power after enable by iref with the drive present, 9 GHz, high range
+     - extracted
      - at least 14
-     - 
+     - 15.801
      - dBm
-     - 
-     - 
-     - 
-     - not measured
+     - ss_cold tstop=5e-08
+     - 15.801
+     - 15.801
+     - met
    * - Peak collector-emitter voltage of every output HBT through enable by iref with the drive present
+     - extracted
      - at most 3.5
-     - 3.1914
+     - 3.1915
      - V
      - ff_cold
-     - 3.1914
-     - 3.1914
+     - 3.1915
+     - 3.1915
      - met
    * - Collector common-mode impedance per side, 12 to 24 GHz, supply feed 0 to 0.5 nH
+     - extracted
      - at most 5
      - 4.5361
      - ohm
@@ -695,6 +777,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 4.5361
      - met
    * - Lowest resonance of the impedance into vcc with 0.5 nH of supply feed
+     - extracted
      - at most 6
      - 0.685
      - GHz
@@ -703,6 +786,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 0.685
      - met
    * - Q of the lowest resonance into vcc with 0.5 nH of supply feed
+     - extracted
      - at most 2
      - 0.5471
      - 
@@ -711,6 +795,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 0.5471
      - met
    * - Least phase margin of the bias loops, both ranges
+     - extracted
      - at least 45
      - 49.86
      - deg
@@ -720,7 +805,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - met
 
 
-Driven benches, each run of the same sign-off from its post (corner, then the frequency or supply feed where a row sets one):
+Driven benches, each run of the same sign-off from its post (corner, then the frequency, supply feed or run length where a row sets one):
 
 
 .. list-table::
@@ -737,7 +822,7 @@ Driven benches, each run of the same sign-off from its post (corner, then the fr
      - tt
      - 18.1383
      - 31.5202
-     - 196.6183
+     - 196.6184
      - 2.8360
      - yes
    * - lsig_hi
@@ -770,23 +855,23 @@ Driven benches, each run of the same sign-off from its post (corner, then the fr
      - yes
    * - lsig_hi
      - ff_cold f0=12000000000.0
-     - 19.1659
-     - 30.2072
-     - 262.7324
+     - 19.1660
+     - 30.2077
+     - 262.7306
      - 3.1561
      - yes
    * - lsig_hi
      - ff_cold f0=6000000000.0
-     - 15.2245
-     - 14.1215
-     - 213.4171
+     - 15.2244
+     - 14.1214
+     - 213.4173
      - 3.0696
      - yes
    * - lsig_hi
      - ff_cold lfeed=0
-     - 19.5618
-     - 38.0292
-     - 229.4042
+     - 19.5620
+     - 38.0295
+     - 229.4101
      - 3.1985
      - yes
    * - lsig_hi
@@ -812,60 +897,123 @@ Driven benches, each run of the same sign-off from its post (corner, then the fr
      - yes
    * - lsig_lo
      - ss_cold
-     - 8.8510
-     - 6.0060
-     - 75.1433
+     - 8.8507
+     - 6.0054
+     - 75.1429
      - 1.9900
      - yes
    * - lsig_lo
      - ff_cold
-     - 12.5274
-     - 12.8073
-     - 115.0355
+     - 12.5275
+     - 12.8078
+     - 115.0351
      - 2.4225
      - yes
    * - powerup
      - tt
-     - 18.1392
-     - 31.5247
-     - 196.6359
+     - 18.1394
+     - 31.5260
+     - 196.6364
      - 2.8404
      - yes
    * - powerup
      - ss_hot
-     - 17.1559
-     - 27.6381
-     - 176.5272
-     - 2.5923
+     - 17.1557
+     - 27.6371
+     - 176.5225
+     - 2.5924
      - yes
    * - powerup
      - ss_cold
-     - 15.7911
-     - 24.2338
-     - 143.5133
+     - 15.7915
+     - 24.2357
+     - 143.5165
      - 2.5448
      - yes
    * - powerup
      - ff_cold
      - 19.5675
      - 38.0457
-     - 229.6152
+     - 229.6151
      - 3.2126
      - yes
    * - enable
-     - ss_cold
-     - 15.8146
-     - 24.3180
-     - 143.8614
-     - 2.4108
-     - no
+     - ss_cold tstop=5e-08
+     - 15.8010
+     - 24.2698
+     - 143.6570
+     - 2.4112
+     - yes
    * - enable
      - ff_cold
-     - 19.5844
-     - 38.0871
-     - 230.2911
-     - 3.1914
+     - 19.5843
+     - 38.0873
+     - 230.2886
+     - 3.1915
      - yes
+
+
+Model bench of the same sign-off at each corner: the transistors' and the model's output power at the +5 dBm drive, and the model's small-signal gain, output 1 dB compression point, saturated output, AM-PM at +5 dBm, and EVM and ACPR of 200 Msym/s records (root-raised-cosine, roll-off 0.35) at 6 dB below the saturated output:
+
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pout, transistors (dBm)
+     - Pout, model (dBm)
+     - Error (dB)
+     - Gain (dB)
+     - OP1dB (dBm)
+     - Saturated (dBm)
+     - AM-PM (deg)
+     - EVM QPSK (%)
+     - EVM 16-QAM (%)
+     - ACPR 16-QAM (dB)
+   * - tt
+     - 18.14
+     - 18.15
+     - 0.01
+     - 19.91
+     - 13.95
+     - 18.67
+     - -0.82
+     - 1.71
+     - 4.40
+     - -31.83
+   * - ss_hot
+     - 17.15
+     - 17.16
+     - 0.01
+     - 18.24
+     - 14.07
+     - 17.52
+     - 0.77
+     - 1.29
+     - 3.37
+     - -34.15
+   * - ss_cold
+     - 15.79
+     - 15.79
+     - 0.01
+     - 20.55
+     - 8.40
+     - 16.48
+     - 5.82
+     - 2.56
+     - 6.69
+     - -28.17
+   * - ff_cold
+     - 19.57
+     - 19.37
+     - 0.20
+     - 23.01
+     - 12.53
+     - 20.16
+     - -8.29
+     - 2.46
+     - 6.41
+     - -28.54
 
 
 The drawn block's own rows, from signoff/pa_output.toml in the same run:
@@ -875,6 +1023,7 @@ The drawn block's own rows, from signoff/pa_output.toml in the same run:
    :header-rows: 1
 
    * - Row
+     - Source
      - Limit
      - Worst
      - Unit
@@ -883,14 +1032,16 @@ The drawn block's own rows, from signoff/pa_output.toml in the same run:
      - Greatest
      - Status
    * - Output stage with the lumped balun into 50 ohm, driven at 9 GHz as the driver drives it at the +5 dBm input, output power
+     - extracted
      - at least 14
      - 15.829
      - dBm
      - ss_cold
      - 15.829
-     - 19.585
+     - 19.586
      - met
    * - Output stage with the lumped balun into 50 ohm, driven as above, peak collector-emitter voltage of every output HBT
+     - extracted
      - at most 3.5
      - 3.2059
      - V
@@ -907,6 +1058,7 @@ The drawn block's own rows, from signoff/pa_bias.toml in the same run:
    :header-rows: 1
 
    * - Row
+     - Source
      - Limit
      - Worst
      - Unit
@@ -915,6 +1067,7 @@ The drawn block's own rows, from signoff/pa_bias.toml in the same run:
      - Greatest
      - Status
    * - Drain-source voltage left to the PMOS feeds of the output reference branches, loaded by the output stage and driver
+     - extracted
      - at least 0.15
      - 0.19664
      - V

@@ -98,10 +98,11 @@ Review of the plan
      - Seventeen long transients and a slow model bench do not fit 30 minutes of CI on 8 cores.
      - medium
      - Driven runs start from the operating point and last 25 ns, powerup takes a 50 ps maximum step for its
-       undriven start, and own rows run in CI at their binding corner only. The driven decks solve with klu. The
-       model bench took at most 3.6 CPU minutes a corner and the whole CI 56.0 CPU minutes (``.ci/run`` at
-       37a2847, before the model's fit runs were shortened). Three driven transients took more than 1.5 CPU
-       minutes in that run and stand in ``signoff/pending``.
+       undriven start, and own rows run in CI at their binding corner only. The driven decks solve with klu. In
+       the last ``.ci/run`` (da4a3b0) the model bench took at most 2.5 CPU minutes a corner, the largest driven
+       transient 78 s and the whole CI 46.9 CPU minutes. The run before it (37a2847, with longer fit runs) took
+       56.0 CPU minutes, with three transients at 95 to 105 s, so the machine's spread between runs leaves the
+       1.5-minute budget of a transient little margin.
      - CPU tally of each configuration printed by ``.ci/run``
 
 Review of the first cut and of the revised plan

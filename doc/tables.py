@@ -61,7 +61,7 @@ def driven_table(spec_folder):
     for bench in DRIVEN:
         for name in runs(spec_folder, bench):
             log = spec_folder / bench / name / "post.log"
-            label = name.replace("_f0_", " f0=").replace("_lfeed_", " lfeed=")
+            label = name.replace("_f0_", " f0=").replace("_lfeed_", " lfeed=").replace("_tstop_", " tstop=")
             if not log.is_file():
                 lines.append(f"| {bench} | {label} | | | | | no post |")
                 continue
@@ -129,7 +129,7 @@ def main():
     driven = driven_table(table_path.parent)
     figures = rows_of(f"signoff/{table_path.parent.parent.name}.toml")
     table = (with_sources(table_path.read_text(), figures)
-             + "\n\nDriven benches, each run of the same sign-off from its post (corner, then the frequency or supply feed where a row sets one):\n\n"
+             + "\n\nDriven benches, each run of the same sign-off from its post (corner, then the frequency, supply feed or run length where a row sets one):\n\n"
              + driven
              + "\n\nModel bench of the same sign-off at each corner: the transistors' and the model's output power at the "
                "+5 dBm drive, and the model's small-signal gain, output 1 dB compression point, saturated output, AM-PM "

@@ -149,3 +149,10 @@ Three transients of that sign-off still took more than 1.5 CPU minutes: enable a
 ss_cold over 50 ns (101 s) and lsig_hi at 12 GHz and ff_cold (95 s). Across the runs of this note the same decks
 varied by up to 15% in CPU time on the same machine.
 
+With the shorter fit runs the whole sign-off (``.ci/run`` on a fresh clone at da4a3b0) tallied 40.5 CPU minutes
+for pa.toml, 1.2 for pa_bias.toml and 5.2 for pa_output.toml, 46.9 in all. The model bench took 100 to 150 s a
+corner, and the largest driven transients took 78 s (enable over 50 ns at ss_cold), 77 s (enable at ff_cold), 76
+s (powerup at ff_cold) and 73 s (lsig_hi at 12 GHz and ff_cold), every one under 1.5 CPU minutes. The spread
+between this run and the one before, 25% on the same decks, is the machine's, so the enable runs keep little
+room in a slow run.
+
