@@ -99,10 +99,9 @@ Review of the plan
      - medium
      - Driven runs start from the operating point and last 25 ns, powerup takes a 50 ps maximum step for its
        undriven start, and own rows run in CI at their binding corner only. The driven decks solve with klu. In
-       the last ``.ci/run`` (da4a3b0) the model bench took at most 2.5 CPU minutes a corner, the largest driven
-       transient 78 s and the whole CI 46.9 CPU minutes. The run before it (37a2847, with longer fit runs) took
-       56.0 CPU minutes, with three transients at 95 to 105 s, so the machine's spread between runs leaves the
-       1.5-minute budget of a transient little margin.
+       the last ``.ci/run`` (b736997) the model bench took at most 2.7 CPU minutes a corner and the whole CI 49.4
+       CPU minutes, while two transients took 94 and 95 s. The spread between runs on the machine, about 25%,
+       leaves the 1.5-minute budget of a transient without margin, and it stands in ``signoff/pending``.
      - CPU tally of each configuration printed by ``.ci/run``
 
 Review of the first cut and of the revised plan

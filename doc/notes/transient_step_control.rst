@@ -156,3 +156,8 @@ s (powerup at ff_cold) and 73 s (lsig_hi at 12 GHz and ff_cold), every one under
 between this run and the one before, 25% on the same decks, is the machine's, so the enable runs keep little
 room in a slow run.
 
+The next whole sign-off, on the same circuits and benches (``.ci/run`` at b736997), gave every row the same figure
+and tallied 43.8, 0.9 and 4.7 CPU minutes, 49.4 in all, with the model bench at 100 to 159 s a corner. Its largest
+transients took 95 s (lsig_hi at 12 GHz and ff_cold), 94 s (enable over 50 ns at ss_cold) and 90 s (enable at
+ff_cold), so the budget of a driven transient is not held in every run, and signoff/pending lists it.
+

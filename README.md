@@ -206,8 +206,9 @@ whole run, the start included. What still moves after a burst start is the HBTs'
 in the kit's model is about 5.5 ns.
 
 The datasheet, doc/datasheet.rst, describes the bias, the supply and the behavioural model. What is not met stands in
-signoff/pending, each item with its reason and the design note that records three attempts at it: the stability
-case that `make crossings` found at one crossing, and the missed stretch rows of the small-signal bandwidth.
+signoff/pending, each item with its reason and the design note that records the attempts at it: the stability case
+that `make crossings` found at one crossing, the missed stretch rows of the small-signal bandwidth, and the CPU
+budget of a driven transient, which the slowest runs miss by a few seconds in some sign-offs.
 
 ## Layout
 
