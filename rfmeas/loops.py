@@ -289,17 +289,22 @@ wrdata current.txt v({opened.input_node}) v({opened.return_node}) i(vloop_probe)
 """
 
 
-def simulate(folder, text):
-    """Run ngspice on the deck in its own folder; the two tables, or LoopError."""
+def batch(folder, name, text, tables, failure=FAILURE):
+    """Run ngspice on the deck NAME.sp in its own folder and read the tables that it writes, or LoopError."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "loop.sp").write_text(text)
-    for name in ("voltage.txt", "current.txt"):
-        (folder / name).unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "loop.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or FAILURE.search(done.stdout + done.stderr):
-        raise LoopError(f"ngspice failed, see {folder / 'loop.log'}")
-    return read_table(folder / "voltage.txt"), read_table(folder / "current.txt")
+    (folder / f"{name}.sp").write_text(text)
+    for table in tables:
+        (folder / table).unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or failure.search(done.stdout + done.stderr):
+        raise LoopError(f"ngspice failed, see {folder / (name + '.log')}")
+    return [read_table(folder / table) for table in tables]
+
+
+def simulate(folder, text):
+    """The two tables of a loop-gain deck."""
+    return batch(folder, "loop", text, ("voltage.txt", "current.txt"))
 
 
 def measure(voltage, current, opened):

@@ -7,14 +7,13 @@ import dataclasses
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy
 
 from . import model, modulation, transient
-from .loops import LoopError, assemble
-from .wrdata import TableError, column, read_table
+from .loops import LoopError, assemble, batch
+from .wrdata import TableError, column
 
 
 # the modulated records' average output power, below the model's saturated output
@@ -68,14 +67,7 @@ def failed(log):
 
 
 def simulate(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "point.sp").write_text(text)
-    (folder / "point.txt").unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "point.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or failed(done.stdout + done.stderr):
-        raise BenchError(f"ngspice failed, see {folder / 'point.log'}")
-    return read_table(folder / "point.txt")
+    return batch(folder, "point", text, ("point.txt",), FAILURE)[0]
 
 
 def measure(table, drive_dbm, lag, source_ohms=100.0, load_ohms=50.0):
