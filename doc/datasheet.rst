@@ -172,7 +172,7 @@ The model holds at 9 GHz, in the high range and within the fitted drive range. I
 self-heating (about 5.5 ns) and the output bias (under 1 ns) respond within a symbol period of a 200 Msym/s record,
 so its EVM and ACPR leave those memory effects out. Saleh's AM-PM turns one way only. At ff_cold the transistors'
 phase turns by about 11 degrees between +3 and +7 dBm, more steeply than the form follows, and the bench prints the
-phase misfit as fit_phase_rms_deg (model bench of the last sign-off, transistor points at ff_cold).
+phase misfit as fit_phase_rms_deg (model bench of the last sign-off at ff_cold, extracted output stage and bias).
 
 The modulated records are seeded QPSK and 16-QAM streams of 4096 symbols at 200 Msym/s, shaped by a
 root-raised-cosine filter with a roll-off of 0.35 and sampled 8 times a symbol (rfmeas/modulation.py). EVM is taken
