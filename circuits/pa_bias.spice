@@ -20,7 +20,9 @@ Xq_b xr xr erep gnd npn13G2 Nx=1
 Xq_rep crep vtd erep gnd npn13G2 Nx=10  $ 1:8 of the tail
 Xr_rep erep gnd gnd rppd w=7.5u l=2.35u b=0  $ 91 ohm, 8 times the tail resistor
 Xr_crep vcc crep gnd rppd w=1u l=3.8u b=0  $ 1.05k, keeps the replica out of saturation at ss_hot
-Xc_td vtd ta cap_cmim w=10u l=10u  $ 0.15 pF miller, crossing below the supply resonance at every corner
+* at enable vtd's feed outruns qb's. the miller charge lifts qa's base with vtd, so the tail does not
+* overshoot when the iref pin starts open
+Xc_td vtd ta cap_cmim w=14.1u l=14.1u  $ 0.3 pF miller, crossing below the supply resonance at every corner
 Xr_bl vtd gnd gnd rhigh w=1u l=26.685u b=7  $ 300k, holds the tail off on feed leakage when iref is zero, 222 um folded in eight
 
 * beta share

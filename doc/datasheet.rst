@@ -82,11 +82,16 @@ The PA is enabled by iref, and vcc and the drive may already be present when ire
 off. With no return path for the vco multiplier, vco rests at vcc through its feed resistor and its decaps, and vcd
 rests near vcc. The cascode bases are therefore high and at low impedance before the output bases come up. The
 mirror gates are short-channel devices that iref slews to conduction within a few ns, and the helper loops carry a
-small compensation capacitor that the reference feeds charge quickly. The output power is within 0.3 dB of its final value about 9.5 ns after the step at tt, and the bias block's own HBTs then
-warm up with an 11 ns tail that moves the output power by 0.1 to 0.2 dB (design note Bias at enable,
-doc/notes/bias_enable.rst, from the enable bench at tt on the schematic). The enable bench steps iref on at 1 ns
-with vcc and the +5 dBm drive present. It runs 40 ns at ff_cold for the row enable_vce_peak and 50 ns at ss_cold
-for the row enable_pout, where the warm-up of the bias block's HBTs lasts longest.
+small compensation capacitor that the reference feeds charge quickly. The iref pin may rest anywhere from vcc, where
+a sink that is off leaves it open, down to where a leaking sink holds it. The tail reference's Miller capacitor
+turns its sink on together with vtd, so the driver's tail comes up from either level without overshoot.
+
+The output power is within 0.3 dB of its value at 40 ns about 12.8 ns after the step at tt (enable bench at tt,
+extracted output stage and bias), and the bias block's own HBTs then warm up with an 11 ns tail that moves the
+output power by 0.1 to 0.2 dB (design note Bias at enable). The enable bench steps iref on at 1 ns with vcc and the
++5 dBm drive present. It runs 45 ns at ff_cold for the row enable_vce_peak, 50 ns at ss_cold for the row
+enable_pout, where the warm-up of the bias block's HBTs lasts longest, and 45 ns from an open pin at ff, 85 C,
+2.1 V and 6 GHz for the row enable_vce_peak_hot.
 
 Power-up
 ~~~~~~~~
@@ -377,7 +382,7 @@ Area and wiring
 Cell       Size (um)    Area (um2)   Wiring (fF)
 =========  ===========  ===========  ===========
 pa_output  256 x 221    56,576       1,385
-pa_bias    141 x 137    19,323       996
+pa_bias    141 x 137    19,323       999
 =========  ===========  ===========  ===========
 
 Area and wiring capacitance are from the lvs and pex checks of signoff/pa_output.toml and signoff/pa_bias.toml

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reading and hand calculation against
 findings 1 to 9 come from that review. The first cut, with every block as transistors, was then read and
 simulated, with the project's benches and with separate decks that drove the top cell at other frequencies,
 drives, envelopes and supply feeds. Findings 10 to 20 come from the first cut, and findings 21 to 24 from a
-reading of the revised plan against the specification. Findings 25 to 27 arose during design work.
+reading of the revised plan against the specification. Findings 25 to 28 arose during design work.
 
 Each fault is described as it was found, with the figures of the design it was found in. The last column names
 the rows of ``signoff/pa.toml``, the specification's limits included, and the tests that cover it now. A row
@@ -314,3 +314,9 @@ Found during design
        Vbe and the replica's emitter drop above ground. The sink reference's feed stands on one Vbe and an
        emitter resistor. The bias bench takes the drain-source voltage of both feeds.
      - ``bias_headroom_drv`` (bias), ``loop_margin`` (tail loop)
+   * - 28
+     - Enabled from an open iref pin, the tail overshoots, and the peak Vce reaches 3.624 V at ff, 85 C, 2.1 V
+       and 6 GHz.
+     - medium
+     - Tail reference's Miller capacitor doubled to 0.3 pF (design note Bias at enable).
+     - ``enable_vce_peak_hot``

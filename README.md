@@ -187,12 +187,14 @@ and the low range's DC power. No bench switches hi under drive.
 
 The PA is enabled by iref, and vcc and the drive may already be present when iref steps on. While iref is zero,
 bleeds hold the mirrors, the driver's tail and the output helpers off, and vco rests at vcc through its feed
-resistor. The cascode bases are therefore held high and at low impedance before the output bases come up. The output power
-is within 0.3 dB of its final value about 9.5 ns after the step at tt, and the bias block's own HBTs then
-warm up with an 11 ns tail that moves the output power by 0.1 to 0.2 dB (design note Bias at enable,
-doc/notes/bias_enable.rst, from the enable bench at tt on the schematic). The enable bench steps iref on at 1 ns
-with vcc and the +5 dBm drive present. It runs 40 ns at ff_cold for the row enable_vce_peak and 50 ns at ss_cold
-for the row enable_pout, where the warm-up of the bias block's HBTs lasts longest.
+resistor. The cascode bases are therefore held high and at low impedance before the output bases come up. The iref
+pin may rest anywhere from vcc, where a sink that is off leaves it open, down to where a leaking sink holds it, and
+the tail reference comes up from either without overshoot. The output power is within 0.3 dB of its value at 40 ns
+about 12.8 ns after the step at tt (enable bench at tt, extracted output stage and bias), and the bias block's own
+HBTs then warm up with an 11 ns tail that moves the output power by 0.1 to 0.2 dB (design note Bias at enable).
+The enable bench steps iref on at 1 ns with vcc and the +5 dBm drive present. It runs 45 ns at ff_cold for the row
+enable_vce_peak, 50 ns at ss_cold for the row enable_pout, where the warm-up of the bias block's HBTs lasts longest,
+and 45 ns from an open pin at ff, 85 C, 2.1 V and 6 GHz for the row enable_vce_peak_hot.
 
 The PA also starts from zero supply. No circuit file holds a .nodeset or .ic. The powerup bench ramps vcc from zero
 over 10 ns, with the range pin following it and the reference sink present, and applies the drive at 40 ns (rows
@@ -227,7 +229,7 @@ describes.
 | Cell | Size (um) | Area (um2) | Wiring (fF) |
 |---|---|---|---|
 | pa_output | 256 x 221 | 56,576 | 1,385 |
-| pa_bias | 141 x 137 | 19,323 | 996 |
+| pa_bias | 141 x 137 | 19,323 | 999 |
 
 Area and wiring capacitance are from the lvs and pex checks of signoff/pa_output.toml and signoff/pa_bias.toml
 (`signoff run signoff/CELL.toml --only drc,lvs,pex`). The wiring is the sum of the simulated netlist's capacitors,
