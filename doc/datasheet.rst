@@ -4,7 +4,9 @@ Broadband X-band power amplifier, IHP SG13G2
 The macro amplifies a differential signal from the on-chip upconverter into a 50 ohm antenna port, with two power
 ranges set by a static pin. The specification's target is 14 dBm saturated from 6 to 12 GHz at +5 dBm of drive,
 available from a 100 ohm differential source. The rows pout_6g and pout_12g of the results table (output power at 6
-and at 12 GHz, +5 dBm drive, high range) hold the band edges to that target.
+and at 12 GHz, +5 dBm drive, high range) hold the band edges to that target. Inside the band the target is missed at
+7.5 GHz at ss_cold (13.57 dBm, row pout_7g5), and the peak collector-emitter voltage at 6.5 GHz at ff_cold is 3.574 V
+against 3.5 V (row vce_peak_6g5), as design note Inside the band describes.
 
 The driver is an emitter-coupled npn13G2 pair on a tail current source, under a cascode with damped, decoupled
 bases. At the +5 dBm drive the pair is fully switched, so the differential current that it passes on is its tail

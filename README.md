@@ -4,6 +4,8 @@ A power amplifier macro for an X-band transceiver on IHP SG13G2. It takes a diff
 upconverter and drives a single-ended 50 ohm antenna port, with two power ranges set by a static pin. The
 specification's target is 14 dBm saturated from 6 to 12 GHz at +5 dBm of drive. The rows pout_6g and pout_12g of
 the results table (output power at 6 and at 12 GHz, +5 dBm drive, high range) hold the band edges to that target.
+Inside the band the target is missed at 7.5 GHz at ss_cold (13.57 dBm, row pout_7g5), and the peak collector-emitter
+voltage at 6.5 GHz at ff_cold is 3.574 V against 3.5 V (row vce_peak_6g5). Both stand in signoff/pending.
 
 The driver is an emitter-coupled npn13G2 pair on a tail current source, under a cascode. At the +5 dBm drive the
 pair is fully switched, so the differential current that it passes on is its tail current. The tail is
@@ -209,8 +211,9 @@ in the kit's model is about 5.5 ns.
 
 The datasheet, doc/datasheet.rst, describes the bias, the supply and the behavioural model. What is not met stands in
 signoff/pending, each item with its reason and the design note that records the attempts at it: the stability case
-that `make crossings` found at one crossing, the missed stretch rows of the small-signal bandwidth, and the CPU
-budget of a driven transient, which the slowest runs miss by a few seconds in some sign-offs.
+that `make crossings` found at one crossing, the missed stretch rows of the small-signal bandwidth, the output power
+at 7.5 GHz at ss_cold and the peak collector-emitter voltage at 6.5 GHz at ff_cold (design note Inside the band),
+and the CPU budget of a driven transient, which the slowest runs miss in some sign-offs.
 
 ## Layout
 
