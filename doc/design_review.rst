@@ -5,7 +5,7 @@ The plan was reviewed before design work by reading and hand calculation against
 findings 1 to 9 come from that review. The first cut, with every block as transistors, was then read and
 simulated, with the project's benches and with separate decks that drove the top cell at other frequencies,
 drives, envelopes and supply feeds. Findings 10 to 20 come from the first cut, and findings 21 to 24 from a
-reading of the revised plan against the specification. Findings 25 to 29 arose during design work.
+reading of the revised plan against the specification. Findings 25 to 30 arose during design work.
 
 Each fault is described as it was found, with the figures of the design it was found in. The last column names
 the rows of ``signoff/pa.toml``, the specification's limits included, and the tests that cover it now. A row
@@ -325,3 +325,8 @@ Found during design
      - medium
      - Not mended. Three attempts failed (design note Inside the band).
      - ``pout_7g5``, ``vce_peak_6g5``, both pending
+   * - 30
+     - pdc_hi holds at 9 GHz only. At tt the DC power exceeds 200 mW near 6 GHz and from 10 to 12 GHz.
+     - low
+     - The row names 9 GHz, and the datasheet says so.
+     - ``pdc_hi``

@@ -61,7 +61,9 @@ def driven_table(spec_folder):
     for bench in DRIVEN:
         for name in runs(spec_folder, bench):
             log = spec_folder / bench / name / "post.log"
-            label = name.replace("_f0_", " f0=").replace("_lfeed_", " lfeed=").replace("_tstop_", " tstop=")
+            label = name
+            for key in ("f0", "lfeed", "rsink", "temp", "tstop"):
+                label = label.replace(f"_{key}_", f" {key}=")
             if not log.is_file():
                 lines.append(f"| {bench} | {label} | | | | | no post |")
                 continue

@@ -46,89 +46,95 @@ From `make signoff`, at the corners that each row names. The output stage and th
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
 | Small-signal gain, 6 to 12 GHz, high range | extracted | at least 15 | 15.479 | dB | ss_hot | 15.479 | 19.987 | met |
-| Psat at 9 GHz, +5 dBm drive, high range | extracted | at least 14 | 15.79 | dBm | ss_cold | 15.79 | 19.566 | met |
-| Psat at 9 GHz, +5 dBm drive, low range | extracted | at least 8 | 8.8507 | dBm | ss_cold | 8.8507 | 12.527 | met |
-| PAE at 9 GHz, +5 dBm drive, high range | extracted | at least 15 | 24.232 | % | ss_cold | 24.232 | 38.047 | met |
+| Psat at 9 GHz, +5 dBm drive, high range | extracted | at least 14 | 15.741 | dBm | ss_cold | 15.741 | 19.53 | met |
+| Psat at 9 GHz, +5 dBm drive, low range | extracted | at least 8 | 8.7915 | dBm | ss_cold | 8.7915 | 12.47 | met |
+| PAE at 9 GHz, +5 dBm drive, high range | extracted | at least 15 | 24.06 | % | ss_cold | 24.06 | 37.919 | met |
 | Stability mu above 1, 0.1 to 30 GHz, differential input, high range | extracted | at least 1 | 1.0258 |  | ss_cold | 1.0258 | 1.0669 | met |
 | Stability mu above 1, 0.1 to 30 GHz, common-mode input, high range | extracted | at least 1 | 1.026 |  | ss_cold | 1.026 | 1.0669 | met |
 | Stability mu above 1, 0.1 to 30 GHz, differential input, low range | extracted | at least 1 | 1.0669 |  | tt | 1.0669 | 1.0669 | met |
 | Stability mu above 1, 0.1 to 30 GHz, common-mode input, low range | extracted | at least 1 | 1.0669 |  | tt | 1.0669 | 1.0669 | met |
-| Peak collector-emitter voltage of every output HBT, +5 dBm drive, high range | extracted | at most 3.5 | 3.21 | V | ff_cold | 2.5401 | 3.21 | met |
-| Peak collector-emitter voltage of every output HBT, +5 dBm drive, low range | extracted | at most 3.5 | 2.4225 | V | ff_cold | 1.99 | 2.4225 | met |
-| Peak collector-emitter voltage of every output HBT with mismatch, +5 dBm drive, high range | extracted | at most 3.5 | 2.8148 | V | tt sample 5 | 2.6219 | 2.8148 | met |
-| DC power at the +5 dBm drive, high range | extracted | at most 200 | 196.62 | mW | tt | 196.62 | 196.62 | met |
-| Whole PA from power-up, output power at 9 GHz, +5 dBm drive, high range, typical | extracted | at least 14 | 18.139 | dBm | tt | 18.139 | 18.139 | met |
-| Whole PA from power-up, output power at 9 GHz, +5 dBm drive, high range | extracted | at least 14 | 15.791 | dBm | ss_cold | 15.791 | 19.567 | met |
-| Behavioural model against the transistors, output power at the +5 dBm drive | model, fitted to extracted | at most 0.5 | 0.1976 | dB | ff_cold | 0.005 | 0.1976 | met |
+| Peak collector-emitter voltage of every output HBT, +5 dBm drive, high range | extracted | at most 3.5 | 3.2087 | V | ff_cold | 2.529 | 3.2087 | met |
+| Peak collector-emitter voltage of every output HBT, +5 dBm drive, low range | extracted | at most 3.5 | 2.4066 | V | ff_cold | 1.9795 | 2.4066 | met |
+| Peak collector-emitter voltage of every output HBT with mismatch, +5 dBm drive, high range | extracted | at most 3.5 | 2.8004 | V | tt sample 5 | 2.6214 | 2.8004 | met |
+| DC power at 9 GHz, +5 dBm drive, high range | extracted | at most 200 | 195.95 | mW | tt | 195.95 | 195.95 | met |
+| Whole PA from power-up, output power at 9 GHz, +5 dBm drive, high range, typical | extracted | at least 14 | 18.109 | dBm | tt | 18.109 | 18.109 | met |
+| Whole PA from power-up, output power at 9 GHz, +5 dBm drive, high range | extracted | at least 14 | 15.743 | dBm | ss_cold | 15.743 | 19.533 | met |
+| Behavioural model against the transistors, output power at the +5 dBm drive | model, fitted to extracted | at most 0.5 | 0.1905 | dB | ff_cold | 0.0031 | 0.1905 | met |
 | Input reflection to 100 ohms differential, 6 to 12 GHz | extracted | at most -8 | -10.341 | dB | ff_cold | -12.169 | -10.341 | met (stretch) |
 | Lower 3 dB edge of the small-signal gain | extracted | at most 5 | 9.347 | GHz | ff_cold | 8.909 | 9.347 | missed (stretch) |
 | Upper 3 dB edge of the small-signal gain | extracted | at least 13 | 12.016 | GHz | ss_hot | 12.016 | 13.495 | missed (stretch) |
-| Behavioural model's output power at the +5 dBm drive, 9 GHz, high range | model, fitted to extracted | at least 14 | 15.795 | dBm | ss_cold | 15.795 | 15.795 | met |
-| Driver mean collector current at the +5 dBm drive over its quiescent current, high range | extracted | at most 1.5 | 0.9849 |  | tt | 0.9744 | 0.9849 | met |
+| Behavioural model's output power at the +5 dBm drive, 9 GHz, high range | model, fitted to extracted | at least 14 | 15.738 | dBm | ss_cold | 15.738 | 15.738 | met |
+| Driver mean collector current at the +5 dBm drive over its quiescent current, high range | extracted | at most 1.5 | 0.9807 |  | tt | 0.9676 | 0.9807 | met |
 | Segment B base bias in the low range, driven | extracted | at most 0.1 | -0 | V | tt | -0 | -0 | met |
-| Ring-down after current kicks into the centre taps, collectors and cascode bases, high range | extracted | at most -6 | -46.7 | dB | ff_cold | -47.44 | -46.7 | met |
-| Ring-down after current kicks into the centre taps, collectors and cascode bases, low range | extracted | at most -6 | -46.75 | dB | ff_cold | -47.32 | -46.75 | met |
+| Ring-down after current kicks into the centre taps, collectors and cascode bases, high range | extracted | at most -6 | -46.71 | dB | ff_cold | -47.44 | -46.71 | met |
+| Ring-down after current kicks into the centre taps, collectors and cascode bases, low range | extracted | at most -6 | -46.76 | dB | ff_cold | -47.32 | -46.76 | met |
 | Drain-source voltage left to the PMOS feeds of the output reference branches | extracted | at least 0.15 | 0.19664 | V | ss_cold | 0.19664 | 0.43921 | met |
 | Drain-source voltage left to the PMOS feed of the driver reference branch | extracted | at least 0.15 | 1.0044 | V | ss_cold | 1.0044 | 1.2168 | met |
 | Collector common mode over differential at 9 GHz, driven, high range | extracted | at most 0.05 | 0.0061 |  | ff_cold | 0.0047 | 0.0061 | met |
-| Largest excursion of the vco and vcd one-cycle mean under the +5 dBm drive, high range | extracted | at most 20 | 13.396 | mV | ff_cold | 8.2995 | 13.396 | met |
-| Peak collector-base voltage of every output HBT (the kit's vbc_max), +5 dBm drive, high range | extracted | at most 5.1 | 2.4919 | V | ff_cold | 1.7607 | 2.4919 | met |
-| Peak collector-base voltage of every output HBT (the kit's vbc_max), +5 dBm drive, low range | extracted | at most 5.1 | 1.6407 | V | ff_cold | 1.1848 | 1.6407 | met |
-| Driver stack headroom, the saturation edge at the bench temperature less the largest forward base-collector voltage of tail, pair and cascode, settled | extracted | at least 0.1 | 0.1128 | V | ss_hot | 0.1128 | 0.2211 | met |
-| Output power at 6 GHz, +5 dBm drive, high range | extracted | at least 14 | 15.224 | dBm | ff_cold f0=6000000000.0 | 15.224 | 15.224 | met |
-| Output power at 12 GHz, +5 dBm drive, high range | extracted | at least 14 | 14.802 | dBm | ss_cold f0=12000000000.0 | 14.802 | 14.802 | met |
-| Peak collector-emitter voltage of every output HBT at 6 GHz, +5 dBm drive, high range | extracted | at most 3.5 | 3.0696 | V | ff_cold f0=6000000000.0 | 3.0696 | 3.0696 | met |
-| Peak collector-emitter voltage of every output HBT at 12 GHz, +5 dBm drive, high range | extracted | at most 3.5 | 3.1561 | V | ff_cold f0=12000000000.0 | 3.1561 | 3.1561 | met |
-| Peak collector-emitter voltage of every output HBT with no supply feed inductance, +5 dBm drive, high range | extracted | at most 3.5 | 3.1985 | V | ff_cold lfeed=0 | 3.1985 | 3.1985 | met |
-| Peak collector-emitter voltage of every output HBT with 0.5 nH of supply feed, +5 dBm drive, high range | extracted | at most 3.5 | 3.2159 | V | ff_cold lfeed=5e-10 | 3.2159 | 3.2159 | met |
-| High range over low range output power at the +5 dBm drive | extracted | at least 4 | 7.0387 | dB | ff_cold | 7.0387 | 7.0387 | met |
-| Low-range DC power over high-range DC power at the +5 dBm drive | extracted | at most 0.6 | 0.5254 |  | tt | 0.5254 | 0.5254 | met |
-| Output power after enable by iref with the drive present, 9 GHz, high range | extracted | at least 14 | 15.801 | dBm | ss_cold tstop=5e-08 | 15.801 | 15.801 | met |
-| Peak collector-emitter voltage of every output HBT through enable by iref with the drive present | extracted | at most 3.5 | 3.1915 | V | ff_cold | 3.1915 | 3.1915 | met |
-| Collector common-mode impedance per side, 12 to 24 GHz, supply feed 0 to 0.5 nH | extracted | at most 5 | 4.5361 | ohm | ss_cold | 4.0997 | 4.5361 | met |
-| Lowest resonance of the impedance into vcc with 0.5 nH of supply feed | extracted | at most 6 | 0.685 | GHz | ff_cold | 0.6772 | 0.685 | met |
-| Q of the lowest resonance into vcc with 0.5 nH of supply feed | extracted | at most 2 | 0.5471 |  | ss_hot | 0.489 | 0.5471 | met |
-| Least phase margin of the bias loops, both ranges | extracted | at least 45 | 49.86 | deg | ff_cold | 49.86 | 70.42 | met |
+| Largest excursion of the vco and vcd one-cycle mean under the +5 dBm drive, high range | extracted | at most 20 | 13.275 | mV | ff_cold | 8.2009 | 13.275 | met |
+| Peak collector-base voltage of every output HBT (the kit's vbc_max), +5 dBm drive, high range | extracted | at most 5.1 | 2.4924 | V | ff_cold | 1.7478 | 2.4924 | met |
+| Peak collector-base voltage of every output HBT (the kit's vbc_max), +5 dBm drive, low range | extracted | at most 5.1 | 1.6232 | V | ff_cold | 1.1729 | 1.6232 | met |
+| Driver stack headroom, the saturation edge at the bench temperature less the largest forward base-collector voltage of tail, pair and cascode, settled | extracted | at least 0.1 | 0.1129 | V | ss_hot | 0.1129 | 0.2214 | met |
+| Output power at 6 GHz, +5 dBm drive, high range | extracted | at least 14 | 15.201 | dBm | ff_cold f0=6000000000.0 | 15.201 | 15.201 | met |
+| Output power at 12 GHz, +5 dBm drive, high range | extracted | at least 14 | 14.742 | dBm | ss_cold f0=12000000000.0 | 14.742 | 14.742 | met |
+| Peak collector-emitter voltage of every output HBT at 6 GHz, +5 dBm drive, high range | extracted | at most 3.5 | 3.066 | V | ff_cold f0=6000000000.0 | 3.066 | 3.066 | met |
+| Peak collector-emitter voltage of every output HBT at 12 GHz, +5 dBm drive, high range | extracted | at most 3.5 | 3.1273 | V | ff_cold f0=12000000000.0 | 3.1273 | 3.1273 | met |
+| Output power at 7.5 GHz, +5 dBm drive, high range | extracted | at least 14 | 13.566 | dBm | ss_cold f0=7500000000.0 | 13.566 | 13.566 | missed |
+| Peak collector-emitter voltage of every output HBT at 6.5 GHz, +5 dBm drive, high range | extracted | at most 3.5 | 3.5739 | V | ff_cold f0=6500000000.0 | 3.5739 | 3.5739 | missed |
+| Peak collector-emitter voltage of every output HBT with no supply feed inductance, +5 dBm drive, high range | extracted | at most 3.5 | 3.1829 | V | ff_cold lfeed=0 | 3.1829 | 3.1829 | met |
+| Peak collector-emitter voltage of every output HBT with 0.5 nH of supply feed, +5 dBm drive, high range | extracted | at most 3.5 | 3.2157 | V | ff_cold lfeed=5e-10 | 3.2157 | 3.2157 | met |
+| High range over low range output power at the +5 dBm drive | extracted | at least 4 | 7.0599 | dB | ff_cold | 7.0599 | 7.0599 | met |
+| Low-range DC power over high-range DC power at the +5 dBm drive | extracted | at most 0.6 | 0.5253 |  | tt | 0.5253 | 0.5253 | met |
+| Output power after enable by iref with the drive present, 9 GHz, high range | extracted | at least 14 | 15.753 | dBm | ss_cold tstop=5e-08 | 15.753 | 15.753 | met |
+| Peak collector-emitter voltage of every output HBT through enable by iref with the drive present | extracted | at most 3.5 | 3.1866 | V | ff_cold tstop=4.5e-08 | 3.1866 | 3.1866 | met |
+| Peak collector-emitter voltage of every output HBT through enable by iref from an open pin with the drive present, 6 GHz, 85 C | extracted | at most 3.5 | 3.2069 | V | ff_cold f0=6000000000.0 rsink=1000000000.0 temp=85 tstop=4.5e-08 | 3.2069 | 3.2069 | met |
+| Collector common-mode impedance per side, 12 to 24 GHz, supply feed 0 to 0.5 nH | extracted | at most 5 | 4.5362 | ohm | ss_cold | 4.0998 | 4.5362 | met |
+| Lowest resonance of the impedance into vcc with 0.5 nH of supply feed | extracted | at most 6 | 0.685 | GHz | ss_cold | 0.6772 | 0.685 | met |
+| Q of the lowest resonance into vcc with 0.5 nH of supply feed | extracted | at most 2 | 0.5402 |  | ss_hot | 0.4658 | 0.5402 | met |
+| Least phase margin of the bias loops, both ranges | extracted | at least 45 | 49.85 | deg | ff_cold | 49.85 | 70.4 | met |
 
 Driven benches, each run of the same sign-off from its post (corner, then the frequency, supply feed or run length where a row sets one):
 
 | Bench | Run | Pout (dBm) | PAE (%) | Pdc (mW) | Peak Vce (V) | Settled |
 |---|---|---|---|---|---|---|
-| lsig_hi | tt | 18.1383 | 31.5202 | 196.6184 | 2.8360 | yes |
-| lsig_hi | ss_hot | 17.1516 | 27.6195 | 176.4589 | 2.5933 | yes |
-| lsig_hi | ss_cold | 15.7899 | 24.2324 | 143.4798 | 2.5401 | yes |
-| lsig_hi | ss_cold f0=12000000000.0 | 14.8018 | 18.8732 | 143.3252 | 2.4275 | yes |
-| lsig_hi | ff_cold | 19.5662 | 38.0474 | 229.5323 | 3.2100 | yes |
-| lsig_hi | ff_cold f0=12000000000.0 | 19.1660 | 30.2077 | 262.7306 | 3.1561 | yes |
-| lsig_hi | ff_cold f0=6000000000.0 | 15.2244 | 14.1214 | 213.4173 | 3.0696 | yes |
-| lsig_hi | ff_cold lfeed=0 | 19.5620 | 38.0295 | 229.4101 | 3.1985 | yes |
-| lsig_hi | ff_cold lfeed=5e-10 | 19.5661 | 38.0471 | 229.5325 | 3.2159 | yes |
-| lsig_lo | tt | 11.3789 | 10.2369 | 103.2982 | 2.2321 | yes |
-| lsig_lo | ss_hot | 10.4817 | 8.5564 | 93.6233 | 2.0605 | yes |
-| lsig_lo | ss_cold | 8.8507 | 6.0054 | 75.1429 | 1.9900 | yes |
-| lsig_lo | ff_cold | 12.5275 | 12.8078 | 115.0351 | 2.4225 | yes |
-| powerup | tt | 18.1394 | 31.5260 | 196.6364 | 2.8404 | yes |
-| powerup | ss_hot | 17.1557 | 27.6371 | 176.5225 | 2.5924 | yes |
-| powerup | ss_cold | 15.7915 | 24.2357 | 143.5165 | 2.5448 | yes |
-| powerup | ff_cold | 19.5675 | 38.0457 | 229.6151 | 3.2126 | yes |
-| enable | ss_cold tstop=5e-08 | 15.8010 | 24.2698 | 143.6570 | 2.4112 | yes |
-| enable | ff_cold | 19.5843 | 38.0873 | 230.2886 | 3.1915 | yes |
+| lsig_hi | tt | 18.1084 | 31.4002 | 195.9467 | 2.8259 | yes |
+| lsig_hi | ss_hot | 17.1297 | 27.5421 | 176.0057 | 2.5805 | yes |
+| lsig_hi | ss_cold | 15.7411 | 24.0596 | 142.7467 | 2.5290 | yes |
+| lsig_hi | ss_cold f0=12000000000.0 | 14.7422 | 18.6870 | 142.5468 | 2.4113 | yes |
+| lsig_hi | ss_cold f0=7500000000.0 | 13.5659 | 15.9893 | 122.3783 | 2.2335 | yes |
+| lsig_hi | ff_cold | 19.5297 | 37.9194 | 228.3099 | 3.2087 | yes |
+| lsig_hi | ff_cold f0=12000000000.0 | 19.1613 | 30.2641 | 261.9446 | 3.1273 | yes |
+| lsig_hi | ff_cold f0=6000000000.0 | 15.2007 | 14.0852 | 212.6796 | 3.0660 | yes |
+| lsig_hi | ff_cold f0=6500000000.0 | 20.0459 | 37.5404 | 260.7835 | 3.5739 | yes |
+| lsig_hi | ff_cold lfeed=0 | 19.5259 | 37.9084 | 228.1715 | 3.1829 | yes |
+| lsig_hi | ff_cold lfeed=5e-10 | 19.5298 | 37.9212 | 228.3089 | 3.2157 | yes |
+| lsig_lo | tt | 11.3403 | 10.1558 | 102.9295 | 2.2221 | yes |
+| lsig_lo | ss_hot | 10.4516 | 8.4981 | 93.3569 | 2.0548 | yes |
+| lsig_lo | ss_cold | 8.7915 | 5.8979 | 74.7501 | 1.9795 | yes |
+| lsig_lo | ff_cold | 12.4698 | 12.6697 | 114.4243 | 2.4066 | yes |
+| powerup | tt | 18.1093 | 31.4036 | 195.9724 | 2.8306 | yes |
+| powerup | ss_hot | 17.1339 | 27.5612 | 176.0663 | 2.5830 | yes |
+| powerup | ss_cold | 15.7426 | 24.0624 | 142.7842 | 2.5328 | yes |
+| powerup | ff_cold | 19.5332 | 37.9370 | 228.3966 | 3.2139 | yes |
+| enable | ss_cold tstop=5e-08 | 15.7528 | 24.0998 | 142.9293 | 2.3995 | yes |
+| enable | ff_cold f0=6000000000.0 rsink=1000000000.0 temp=85 tstop=4.5e-08 | 16.6091 | 18.1130 | 235.4234 | 3.2069 | yes |
+| enable | ff_cold tstop=4.5e-08 | 19.5442 | 37.9583 | 228.8703 | 3.1866 | yes |
 
 Model bench of the same sign-off at each corner: the transistors' and the model's output power at the +5 dBm drive, and the model's small-signal gain, output 1 dB compression point, saturated output, AM-PM at +5 dBm, and EVM and ACPR of 200 Msym/s records (root-raised-cosine, roll-off 0.35) at 6 dB below the saturated output:
 
 | Corner | Pout, transistors (dBm) | Pout, model (dBm) | Error (dB) | Gain (dB) | OP1dB (dBm) | Saturated (dBm) | AM-PM (deg) | EVM QPSK (%) | EVM 16-QAM (%) | ACPR 16-QAM (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 18.14 | 18.15 | 0.01 | 19.91 | 13.95 | 18.67 | -0.82 | 1.71 | 4.40 | -31.83 |
-| ss_hot | 17.15 | 17.16 | 0.01 | 18.24 | 14.07 | 17.52 | 0.77 | 1.29 | 3.37 | -34.15 |
-| ss_cold | 15.79 | 15.79 | 0.01 | 20.55 | 8.40 | 16.48 | 5.82 | 2.56 | 6.69 | -28.17 |
-| ff_cold | 19.57 | 19.37 | 0.20 | 23.01 | 12.53 | 20.16 | -8.29 | 2.46 | 6.41 | -28.54 |
+| tt | 18.11 | 18.12 | 0.01 | 19.90 | 14.00 | 18.61 | 0.49 | 1.67 | 4.32 | -32.01 |
+| ss_hot | 17.13 | 17.14 | 0.01 | 18.24 | 14.10 | 17.49 | 0.90 | 1.27 | 3.32 | -34.29 |
+| ss_cold | 15.74 | 15.74 | 0.00 | 20.46 | 8.69 | 16.36 | 6.03 | 2.47 | 6.43 | -28.51 |
+| ff_cold | 19.53 | 19.34 | 0.19 | 23.01 | 12.53 | 20.11 | -7.52 | 2.45 | 6.38 | -28.58 |
 
 The drawn block's own rows, from signoff/pa_output.toml in the same run:
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| Output stage with the lumped balun into 50 ohm, driven at 9 GHz as the driver drives it at the +5 dBm input, output power | extracted | at least 14 | 15.829 | dBm | ss_cold | 15.829 | 19.586 | met |
-| Output stage with the lumped balun into 50 ohm, driven as above, peak collector-emitter voltage of every output HBT | extracted | at most 3.5 | 3.2059 | V | ff_cold | 2.5449 | 3.2059 | met |
+| Output stage with the lumped balun into 50 ohm, driven at 9 GHz as the driver drives it at the +5 dBm input, output power | extracted | at least 14 | 15.782 | dBm | ss_cold | 15.782 | 19.555 | met |
+| Output stage with the lumped balun into 50 ohm, driven as above, peak collector-emitter voltage of every output HBT | extracted | at most 3.5 | 3.2136 | V | ff_cold | 2.5343 | 3.2136 | met |
 
 The drawn block's own rows, from signoff/pa_bias.toml in the same run:
 
