@@ -25,7 +25,7 @@ reproduce the 25 ns figures within 0.02 dB and 5 mV) and small-signal runs of th
   against 84 ohm at 6 GHz and 116 ohm at 11 GHz, and the base swing follows it (160 mV at 7.5 GHz, 199 mV at 6
   and at 9 GHz).
 - The balun's parallel resistance at the collectors rises toward the lower band edge where its MIM caps are
-  smallest: 59 ohm at 6.5 GHz and 68 ohm at 6 GHz at ff_cold, against 44 to 50 ohm across the band at
+  smallest: 59 ohm at 6.5 GHz and 68 ohm at 6 GHz at ff_cold, against 43 to 50 ohm across the band at
   ss_cold. The inter-stage network's lower resonance peaks at 6.5 GHz at ff_cold. At that point the collectors
   swing 2.0 V a side and bottom out near 0.28 V, and their common-mode second harmonic adds about 0.18 V at
   the top.
@@ -39,7 +39,7 @@ reproduce the 25 ns figures within 0.02 dB and 5 mV) and small-signal runs of th
   differential half.
 - With the peak voltage brought down at ff_cold between 6 and 7 GHz, the stage leaves its saturated plateau,
   where the output barely depends on the drive, for the lower band's steep skirt (14.3 dBm at 6 GHz, 17.9 dBm at
-  6.25 GHz, 19.9 dBm at 6.5 GHz). There the output stage's self-heating moves the output power by 0.03 to
+  6.25 GHz and 19.9 dBm at 6.5 GHz in attempt 3 below). There the output stage's self-heating moves the output power by 0.03 to
   0.07 dB over the settling test's 16.5 ns, against 0.008 dB on the plateau.
 
 Attempts
