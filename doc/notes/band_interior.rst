@@ -78,3 +78,10 @@ runs in the lower band at the edge of the settling test. The circuit is as it wa
 ``signoff/pending`` with 13.57 dBm and 3.574 V (``signoff run signoff/pa.toml``). What the analysis points to is a drive that does not rise
 where the balun's load does, which the present two-resonator network cannot give at both corners, and an
 output stage whose output depends less on its own temperature on the lower skirt.
+
+The collectors' common-mode termination at the second harmonic also sets the peak on the saturated plateau,
+through its phase more than its magnitude. In the same 10 ns scratch runs, eight tap decaps in place of six (7.5
+pF) brought the peak at 6.5 GHz and ff_cold to 3.48 V with the output power elsewhere within 0.05 dB, and ten
+brought it to 3.42 V. Both take the common-mode impedance between the tap resonance and the balun's trap to 5.0
+and 5.5 ohm near 18 GHz, over the 5 ohm of zcm_max, and the DC power that a larger tail would need at 7.5 GHz
+(6 mW at tt for 0.35 dB at ss_cold) is more than pdc_hi leaves.
