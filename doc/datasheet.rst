@@ -5,7 +5,7 @@ The macro amplifies a differential signal from the on-chip upconverter into a 50
 ranges set by a static pin. The specification's target is 14 dBm saturated from 6 to 12 GHz at +5 dBm of drive,
 available from a 100 ohm differential source. The rows pout_6g and pout_12g of the results table (output power at 6
 and at 12 GHz, +5 dBm drive, high range) hold the band edges to that target. Inside the band the target is missed at
-7.5 GHz at ss_cold (13.57 dBm, row pout_7g5), and the peak collector-emitter voltage at 6.5 GHz at ff_cold is 3.574 V
+7.5 GHz at ss_cold (13.57 dBm, row pout_7g5, from ``make signoff`` on the extracted output stage and bias), and the peak collector-emitter voltage at 6.5 GHz at ff_cold is 3.574 V
 against 3.5 V (row vce_peak_6g5), as design note Inside the band describes.
 
 The driver is an emitter-coupled npn13G2 pair on a tail current source, under a cascode with damped, decoupled
@@ -63,7 +63,7 @@ Both output segments are biased and the driver's tail runs at its full current. 
 class-AB, and its mean current rises with the drive until the tail bounds it. The balun presents the fundamental
 load to the collectors, and their harmonics are terminated on chip to keep the collector waveform close to a sine
 and its peak near twice vcc less the knee. The DC power rises with the output power across the band, and at tt it is
-above 200 mW near 6 GHz and from 10 to 12 GHz (``make band``), while the row pdc_hi holds it at 9 GHz.
+above 200 mW near 6 GHz and from 10 to 12 GHz (``make band``, extracted output stage and bias), while the row pdc_hi holds it at 9 GHz.
 
 Low range
 ~~~~~~~~~
@@ -91,7 +91,7 @@ turns its sink on together with vtd, so the driver's tail comes up from either l
 
 The output power is within 0.3 dB of its value at 40 ns about 12.8 ns after the step at tt (enable bench at tt,
 extracted output stage and bias), and the bias block's own HBTs then warm up with an 11 ns tail that moves the
-output power by 0.1 to 0.2 dB (design note Bias at enable). The enable bench steps iref on at 1 ns with vcc and the
+output power by 0.1 to 0.2 dB (design note Bias at enable, enable bench at tt on the schematic). The enable bench steps iref on at 1 ns with vcc and the
 +5 dBm drive present. It runs 45 ns at ff_cold for the row enable_vce_peak, 50 ns at ss_cold for the row
 enable_pout, where the warm-up of the bias block's HBTs lasts longest, and 45 ns from an open pin at ff, 85 C,
 2.1 V and 6 GHz for the row enable_vce_peak_hot.

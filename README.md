@@ -4,7 +4,7 @@ A power amplifier macro for an X-band transceiver on IHP SG13G2. It takes a diff
 upconverter and drives a single-ended 50 ohm antenna port, with two power ranges set by a static pin. The
 specification's target is 14 dBm saturated from 6 to 12 GHz at +5 dBm of drive. The rows pout_6g and pout_12g of
 the results table (output power at 6 and at 12 GHz, +5 dBm drive, high range) hold the band edges to that target.
-Inside the band the target is missed at 7.5 GHz at ss_cold (13.57 dBm, row pout_7g5), and the peak collector-emitter
+Inside the band the target is missed at 7.5 GHz at ss_cold (13.57 dBm, row pout_7g5, from `make signoff` on the extracted output stage and bias), and the peak collector-emitter
 voltage at 6.5 GHz at ff_cold is 3.574 V against 3.5 V (row vce_peak_6g5). Both stand in signoff/pending.
 
 The driver is an emitter-coupled npn13G2 pair on a tail current source, under a cascode. At the +5 dBm drive the
@@ -199,7 +199,8 @@ resistor. The cascode bases are therefore held high and at low impedance before 
 pin may rest anywhere from vcc, where a sink that is off leaves it open, down to where a leaking sink holds it, and
 the tail reference comes up from either without overshoot. The output power is within 0.3 dB of its value at 40 ns
 about 12.8 ns after the step at tt (enable bench at tt, extracted output stage and bias), and the bias block's own
-HBTs then warm up with an 11 ns tail that moves the output power by 0.1 to 0.2 dB (design note Bias at enable).
+HBTs then warm up with an 11 ns tail that moves the output power by 0.1 to 0.2 dB (design note Bias at enable, enable bench at tt on the
+schematic).
 The enable bench steps iref on at 1 ns with vcc and the +5 dBm drive present. It runs 45 ns at ff_cold for the row
 enable_vce_peak, 50 ns at ss_cold for the row enable_pout, where the warm-up of the bias block's HBTs lasts longest,
 and 45 ns from an open pin at ff, 85 C, 2.1 V and 6 GHz for the row enable_vce_peak_hot.
