@@ -91,14 +91,15 @@ plots: setup netlists
 	signoff sim $(CONFIG) sp_hi --corner tt
 	PYTHONPATH=. $(VENV)/bin/python doc/plot_sp.py build/signoff/pa.sim.sp_hi/spec/sp_hi/tt doc/plots/sp_hi.png "sp_hi at tt, extracted output stage and bias"
 
-# output power and PAE across the band at tt and ss_hot, failures too
+# output power and PAE across the band at tt and ss_hot, failures too. 35 ns runs, as the rows at 6 GHz:
+# on the lower skirt the output stage's self-heating leaves a 25 ns run unsettled
 BAND := 6e9,7e9,8e9,9e9,10e9,11e9,12e9
 band: setup netlists
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib
-	signoff sim sweeps/pa_band.toml band --at f0=$(BAND) --corner tt,ss_hot --samples 0 -j $(JOBS) --out build/band \
-		> build/band.log || true
+	signoff sim sweeps/pa_band.toml band --at f0=$(BAND) --at tstop=35e-9 --corner tt,ss_hot --samples 0 -j $(JOBS) \
+		--out build/band > build/band.log || true
 	PYTHONPATH=. $(VENV)/bin/python doc/plot_band.py build/band/spec/band doc/plots/band.png \
-		"make band: lsig_hi at tt and ss_hot, $(NETLISTS)"
+		"make band: lsig_hi at tt and ss_hot, 35 ns runs, $(NETLISTS)"
 
 # compression curves and modulated records of the model, from the model bench of the last whole sign-off
 MODEL_RUNS := build/signoff/pa/spec/model

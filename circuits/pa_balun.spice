@@ -22,8 +22,11 @@ Xcb inn trap cap_cmim w=15.5u l=15.5u
 Xltrap trap gnd gnd coil l=80p q=15  $ 21 GHz with 360 fF
 
 * secondary series cap and output shunt coil, the coil also the dc path of out to ground
-Xcse sec out cap_cmim w=16.3u l=16.3u  $ 397 fF
-Xlo out gnd gnd coil l=1.65n q=15
+* 390 fF and 1.67 nH lift the collectors' load at 7 to 8 GHz, where the inter-stage network is
+* least at ss_cold. a smaller cap lifts the load at 6.25 GHz at ff_cold, where the cascodes' peak
+* vce then passes 3.5 V when the drive starts
+Xcse sec out cap_cmim w=16.07u l=16.07u  $ 390 fF
+Xlo out gnd gnd coil l=1.67n q=15
 
 * centre tap decaps
 * 5.6 pF in six pieces, each on its own short strap, series-resonates with the windings'

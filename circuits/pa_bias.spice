@@ -85,14 +85,20 @@ Xr_zb zb gnd gnd rppd w=1u l=7.4u b=0
 Xr_xb xb gnd gnd rhigh w=0.5u l=28.13u b=11
 
 * cascode base reference, a vbe multiplier fed from vcc
-* vco tracks 1.4 vbe, so the ce collectors sit near 0.37 V over temperature. a follower would
+* vco tracks 1.58 vbe, 1.33 V at tt, so the ce collectors sit near 0.5 V. the level is set by
+* the cb devices' peak vce, collector peak less vco plus a vbe, at the balun's lower edge at
+* ff_cold, and by the ce devices' self-heating, which grows with it. a follower would
 * need its base above vcc. the cascode base current, up to 0.25 mA under drive, comes out of
 * the shunt's standing current, so that is 2.5 mA and the shunt keeps about 20 ohm.
 * the multiplier returns through a switch on segment a's base bias. with iref at zero nothing
 * flows and vco rests at vcc, where the cascodes are safe while the bases come up.
 Xr_vf vcc vco gnd rppd w=10u l=10u b=0  $ 270 ohm
 Xq_vs vco bs es gnd npn13G2 Nx=10
-Xr_vu vco bs gnd rppd w=1u l=11.6u b=0  $ 3k
+Xr_vu vco bs gnd rppd w=1u l=17.7u b=0  $ 4.6k
 Xr_vd bs es gnd rppd w=1u l=30.6u b=0  $ 8k
+* the drive puts its ripple on vco. at the multiplier's base it was rectified and pulled vco's
+* mean 26 mV down at ff_cold. with the divider's 2.9k this cap rolls it off above 370 MHz.
+* 0.5 pF slowed the vco loop until a kick at the inter-stage tap rang down by 9 dB only
+Xc_bs bs gnd cap_cmim w=10u l=10u  $ 0.15 pF
 Xq_sw es vbo_a gnd gnd npn13G2 Nx=10 m=4  $ saturated, 30 mV at 3 mA
 .ends

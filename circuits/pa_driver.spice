@@ -21,8 +21,12 @@ xqcep midp basep tail gnd npn13G2 Nx=10
 xqcen midn basen tail gnd npn13G2 Nx=10
 
 * tail, an 8:1 copy of the bias block's replica, ptat through the vbe step on its emitter resistor
+* half the emitter resistor is rsil, whose +3100 ppm/K makes the tail rise less than ptat: 5 to 7%
+* more at -40 C, where 7.5 GHz at ss_cold needs the drive, and 8% less at 85 C, where the gain
+* has room. the rppd half keeps the inter-stage loading's track of the resistor corner
 xqtail tail vtd etail gnd npn13G2 Nx=10 m=8
-Xrtail etail gnd gnd rppd w=60u l=2.35u b=0  $ 11.4 ohm, same rppd as the inter-stage loading
+Xrtail etail ertail gnd rppd w=60u l=1.069u b=0  $ 5.8 ohm
+Xrtsil ertail gnd gnd rsil w=30u l=23.57u b=0  $ 5.8 ohm at 27 C, 11.6 ohm with the rppd half
 
 * cascode
 * half the pair's size, so that its current gain holds to 12 GHz while the switched current

@@ -323,8 +323,9 @@ Found during design
    * - 29
      - Between the band edges, 7.5 GHz at ss_cold gives 13.61 dBm and 6.5 GHz at ff_cold 3.574 V.
      - medium
-     - Not mended. Three attempts failed (design note Inside the band).
-     - ``pout_7g5``, ``vce_peak_6g5``, both pending
+     - vco raised to 1.58 Vbe, tail resistor half rsil, inter-stage and balun retuned, a 0.15 pF filter at the
+       vco multiplier's base, 30 and 35 ns runs where self-heating drifts (design note Inside the band).
+     - ``pout_7g5``, ``vce_peak_6g5``
    * - 30
      - pdc_hi holds at 9 GHz only. At tt the DC power exceeds 200 mW near 6 GHz and from 10 to 12 GHz.
      - low

@@ -10,7 +10,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot
 
-FOLDER = re.compile(r"(?P<corner>[a-z_]+?)_f0_(?P<frequency>[0-9.e+]+)")
+# a run at another length carries its tstop after the frequency
+FOLDER = re.compile(r"(?P<corner>[a-z_]+?)_f0_(?P<frequency>[0-9.e+]+)(_tstop_[0-9.e+-]+)?")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 

@@ -285,7 +285,7 @@ x = resistor("rhigh", x, yb, 1, 26.82, 5, ("vcc", ch2, "stub"), ("iref", ch2, "s
 x = resistor("rhigh", x, yb, 1, 28.32, 5, ("lo", ch2, "stub"), ("gnd", ch2, "stub")) + 1.5
 x = resistor("rhigh", x, yb, 1, 26.685, 7, ("vtd", ch2, "stub"), ("gnd", ch2, "stub")) + 1.5
 x = resistor("rppd", x, yb, 1, 30.6, 0, ("bs", ch2, "stub"), ("es", ch2, "drop")) + 1.5
-x = resistor("rppd", x, yb, 1, 11.6, 0, ("vco", ch2, "stub"), ("bs", ch2, "drop")) + 1.5
+x = resistor("rppd", x, yb, 1, 17.7, 0, ("vco", ch2, "stub"), ("bs", ch2, "drop")) + 1.5
 x = resistor("rppd", x, yb, 10, 10, 0, ("vcc", ch2, "stub"), ("vco", ch2, "drop")) + 1.5
 for side in "ab":
     x = resistor("rppd", x, yb, 1, 7.4, 0, ("z" + side, ch2, "stub"), ("gnd", ch2, "drop")) + 1.5
@@ -406,6 +406,12 @@ for x, y, size, upper, lower in CAPS:
     cap = mim(x, y, size, size)
     mim_top(cap, *upper)
     mim_bottom(cap, *lower)
+
+# the vco multiplier's base filter, east of the small caps, its plate down to bs in the channel below the
+# long resistors
+cap = mim(126.6, 81.4, 10, 10)
+mim_top(cap, "south", "bs", 129.0, ch2)
+mim_bottom(cap, "north", "gnd", 128.0, ch4)
 
 # trunks between the channels; the supplies along the west edge
 channels = [ch0, ch1, ch2, ch3, ch4, ch5, ch6]

@@ -1,23 +1,24 @@
 Inside the band
 ===============
 
-The driven rows held 14 dBm and 3.5 V at 6, 9 and 12 GHz only. Two points between them miss, on the extracted
+The driven rows held 14 dBm and 3.5 V at 6, 9 and 12 GHz only. Two points between them missed, on the extracted
 output stage and bias with the other blocks from their schematics (``signoff sim signoff/pa.toml lsig_hi``, 25
 ns runs):
 
-- At ss_cold and 7.5 GHz the output power is 13.61 dBm, against the specification's 14 dBm from 6 to 12 GHz.
-  With the tail reference's larger Miller capacitor (design note Bias at enable) it is 13.57 dBm.
-- At ff_cold and 6.5 GHz the peak collector-emitter voltage is 3.574 V (3.550 V with no feed, 3.546 V with 0.5
-  nH), against 3.5 V. The output power there is 20.05 dBm. The CB device of segment A on the positive side
-  carries the peak, and the settled cycles alone peak at 3.49 V.
+- At ss_cold and 7.5 GHz the output power was 13.61 dBm, against the specification's 14 dBm from 6 to 12 GHz.
+  With the tail reference's larger Miller capacitor (design note Bias at enable) it was 13.57 dBm.
+- At ff_cold and 6.5 GHz the peak collector-emitter voltage was 3.574 V (3.550 V with no feed, 3.546 V with 0.5
+  nH), against 3.5 V. The output power there was 20.05 dBm. The CB device of segment A on the positive side
+  carried the peak, and the settled cycles alone peaked at 3.49 V.
 
-Both stand as rows, pout_7g5 and vce_peak_6g5, and both are listed in ``signoff/pending``.
+Both stand as rows, pout_7g5 and vce_peak_6g5. The fourth attempt below mends them: 14.41 dBm and 3.18 V in
+``signoff run signoff/pa.toml``.
 
 Cause
 -----
 
 At the +5 dBm drive the tail bounds the drive, so the output follows the inter-stage transimpedance and the
-balun's load on the collectors. Scratch runs of the whole amplifier (10 ns from the operating point, which
+balun's load on the collectors. Scratch runs of the whole amplifier as it was (10 ns from the operating point, which
 reproduce the 25 ns figures within 0.02 dB and 5 mV) and small-signal runs of the same netlists showed:
 
 - The two coupled resonators of the inter-stage network leave a dip between them. The differential
@@ -74,14 +75,72 @@ were set by a local search over those points.
 
 None of the three was kept. The first trades one miss for a larger one, the second breaks the powerup, enable
 and loop rows, and the third meets both rows only with margins of hundredths of a dB and leaves the fast cold
-runs in the lower band at the edge of the settling test. The circuit is as it was, and the two rows stand in
-``signoff/pending`` with 13.57 dBm and 3.574 V (``signoff run signoff/pa.toml``). What the analysis points to is a drive that does not rise
-where the balun's load does, which the present two-resonator network cannot give at both corners, and an
-output stage whose output depends less on its own temperature on the lower skirt.
+runs in the lower band at the edge of the settling test. What the analysis pointed to was a drive that does not
+rise where the balun's load does, and an output stage whose output depends less on its own temperature on the
+lower skirt.
 
 The collectors' common-mode termination at the second harmonic also sets the peak on the saturated plateau,
 through its phase more than its magnitude. In the same 10 ns scratch runs, eight tap decaps in place of six (7.5
 pF) brought the peak at 6.5 GHz and ff_cold to 3.48 V with the output power elsewhere within 0.05 dB, and ten
 brought it to 3.42 V. Both take the common-mode impedance between the tap resonance and the balun's trap to 5.0
-and 5.5 ohm near 18 GHz, over the 5 ohm of zcm_max, and the DC power that a larger tail would need at 7.5 GHz
-(6 mW at tt for 0.35 dB at ss_cold) is more than pdc_hi leaves.
+and 5.5 ohm near 18 GHz, over the 5 ohm of zcm_max.
+
+Mend
+----
+
+4. Three levers that the first three attempts left alone, with the inter-stage and balun retuned around them.
+
+   - The cascode bases: the CB devices carry the peak, and their collector-emitter voltage at the peak is the
+     collector's peak less vco plus a Vbe. The vco multiplier's upper resistor went from 3k to 4.6k, so vco is
+     1.58 Vbe, 1.33 V at tt and 1.41 V at ff_cold (1.18 and 1.25 V before). In 10 ns scratch runs on the tree before
+     the mend a vco 60 mV higher took the peak at 6.5 GHz and ff_cold from 3.574 to 3.43 V and raised 7.5 GHz at
+     ss_cold by 0.09 dB.
+   - The tail's temperature slope: half of the tail's emitter resistor is rsil (design note PTAT driver tail), so
+     the tail is 5 to 7% larger at -40 C and 8% smaller at 85 C, and within 1.5% of where it was at 27 C. The
+     cold corners get the drive that 7.5 GHz at ss_cold needs, and the gain at ss_hot, whose least value sits in
+     the same dip, keeps 0.35 dB of margin.
+   - The inter-stage loading from 222 to 228 ohm, its series caps from 0.53 to 0.54 pF and its output coils from
+     0.36 to 0.34 nH, the balun's secondary series cap from 397 to 390 fF and its output coil from 1.65 to 1.67
+     nH. They were set by a local search in 10 ns scratch runs at 13 driven points (ss_cold at 6.75, 7.25, 7.5, 8
+     and 12 GHz, ss_hot at 12 GHz, ff_cold at 6 to 7 GHz, the DC power at tt and 9 GHz) and the small-signal
+     gain at ss_hot.
+
+   Three faults came up on the way, each mended:
+
+   - An earlier point of the search, with a 370 fF balun cap and 193 ohm of loading, gave 3.60 V at 6.25 GHz and
+     ff_cold at the burst's start, 3.26 V once settled. The smaller cap lifts the collectors' load at 6.25 GHz, and
+     the search had no point there. 6.25 GHz joined the points and the cap stayed at 390 fF. Neither the tap
+     damper, the supply feed, the inter-stage loading nor a stiff vco moved that start-up peak by more than 0.05
+     V.
+   - With vco raised the cascodes saturate harder at the troughs, and the drive's ripple on vco, rectified at
+     the multiplier's base, pulled vco's one-cycle mean 27.5 mV down at ff_cold and 9 GHz, against 20 mV of
+     bias_excursion_hi (``signoff run signoff/pa.toml`` on a copy). A capacitor from the multiplier's base to
+     ground rolls that ripple off. 0.5 pF brought the excursion to 16.6 mV but slowed the vco loop, so that a kick
+     at the inter-stage tap rang down by only 9.2 dB at ff_cold (kick_hi, at most -6 dB, -46.7 dB before). 0.15
+     pF gives 17.9 mV, -35.4 dB and a loop margin of 49.9 degrees.
+   - The common-emitter devices dissipate more with vco raised, and the cold corners drive harder, so off the
+     saturated plateau the output stage's self-heating drifts further. At 6 GHz and ff_cold the output power
+     moved 0.08 dB between the two windows of the settling test, and 0.052 dB in the low range at ff_cold. Those
+     rows now run longer (design note Output power drift from self-heating).
+
+   In ``signoff run signoff/pa.toml`` (extracted output stage and bias) every row holds at every corner where it
+   held before: pout_7g5 gives 14.41 dBm and vce_peak_6g5 3.18 V. pdc_hi gives 197.1 mW (196.0 before), gain_hi
+   15.35 dB at ss_hot (15.48), psat_hi 16.27 dBm at ss_cold (15.74), the peak at 6 GHz and ff_cold 3.07 V, the
+   vco excursion 17.9 mV (13.3), kick_hi -35.4 dB (-46.7) and loop_margin 49.9 degrees (49.85). Of the listed
+   misses, the stretch edges move from 9.35 to 9.41 GHz and from 12.02 to 12.25 GHz, and mu at the crossing
+   ff_cold_slow_passives from 0.992 to 0.988 (``make crossings``).
+
+Sweep inside the band
+---------------------
+
+Before either row was called met, lsig_hi ran once outside CI at ss_cold and ff_cold in 0.25 GHz steps from 6 to
+8.5 GHz (``signoff sim sweeps/pa_band.toml band --at f0=6e9,6.25e9,...,8.5e9 --corner ss_cold,ff_cold``, extracted
+output stage and bias, 25 ns runs):
+
+- At ss_cold the output power is least at 7.5 GHz, 14.41 dBm, with 14.50 dBm at 7.25 GHz, 14.48 dBm at 7.75 GHz
+  and 14.67 dBm or more elsewhere, rising to 16.55 dBm at 6 GHz and 15.34 dBm at 8.5 GHz.
+- At ff_cold the peak collector-emitter voltage is highest at 6.25 GHz, 3.42 V, reached in the burst's first
+  cycles, and 3.18 V or less from 6.5 to 8.5 GHz.
+- The ff_cold run at 6 GHz moved 0.10 dB between the settling test's windows. At 35 ns (``--at tstop=35e-9``) it
+  gives 15.68 dBm and 3.07 V, the figures of pout_6g and vce_peak_6g. tt at 6 GHz, which ``make band`` runs,
+  gives 17.89 dBm at 35 ns and moved 0.063 dB at 25 ns.

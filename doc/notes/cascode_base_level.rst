@@ -11,6 +11,12 @@ The regulators' error amplifiers slew their 3 pF Miller capacitors with 20 uA, s
 the output stage followed. A regulator with four times the tail current and three times the source device made
 it worse (18.0 dBm, 239 mW and a peak Vce of 3.9 V at tt).
 
-The vco reference is now 1.15 V at tt, set by the divider ratio of both regulators. The cascodes saturate less
+The vco reference was then set to 1.15 V at tt, by the divider ratio of both regulators. The cascodes saturate less
 at the troughs, and the same 45 ns run settled to 0.05 dB with 16.9 dBm, 177 mW and 25.5% PAE (schematic,
 scratch copy of the lsig_hi deck at tt).
+
+The Vbe multiplier that now sets vco holds it at 1.33 V at tt (1.58 Vbe), raised from 1.18 V to bring the cascodes'
+peak collector-emitter voltage under 3.5 V inside the band at ff_cold (design note Inside the band). The cascodes
+saturate harder at the troughs there. The ripple that this puts on vco, and the common-emitter devices' larger
+self-heating, are recorded in that note.
+

@@ -1,12 +1,12 @@
 PTAT driver tail
 ================
 
-The driver's tail current is a Vbe step held across an rppd resistor, so it is proportional to absolute
+The driver's tail current is a Vbe step held across the tail's emitter resistor, a step proportional to absolute
 temperature. Two HBTs in the bias block, qa (Nx=4) and qb (Nx=1), run from pg feeds of 300 uA and 9.4 uA, so qa
 runs at 8 times qb's current density and their Vbe difference is Vt ln 8, about 54 mV at 27 C. Qb sits as a
 diode on the emitter of a replica (Nx=10, 91 ohm), and qa's collector drives the replica's base (vtd), so the
-loop holds the replica's emitter at that Vbe difference. The tail (Nx=10, m=8, 11.4 ohm, the same rppd as the
-inter-stage loading) shares vtd and is an 8:1 copy of the replica.
+loop holds the replica's emitter at that Vbe difference. The tail (Nx=10, m=8, 11.6 ohm at 27 C, half of it the
+same rppd as the inter-stage loading and half rsil, see the last section) shares vtd and is an 8:1 copy of the replica.
 
 Because the ratio of the two feeds fixes the step, the tail hardly depends on iref. It does follow the rppd
 corner (about 10% low at ss and 10% high at ff), and the inter-stage transimpedance does not make up for that,
@@ -44,3 +44,14 @@ ss_hot     5.10               6.51               13.75                 17.16
 ss_cold    4.31               3.78               19.28                 18.88
 ff_cold    4.81               4.17               21.48                 18.42
 =========  =================  =================  ====================  ====================
+
+Temperature slope
+-----------------
+
+On rppd alone the tail fell short at ss_cold, where 7.5 GHz gave 13.57 dBm (design note Inside the band), while
+the gain at ss_hot kept room. Half of the emitter resistor is now rsil (5.8 ohm of 11.6 at 27 C). Its +3100 ppm/K
+makes the tail rise less steeply than absolute temperature. The tail at the operating point (plain deck of the whole
+amplifier, extracted output stage and bias, schematic driver) went from 5.11 to 5.04 mA at tt, 3.70 to 3.87 mA at
+ss_cold, 4.04 to 4.31 mA at ff_cold and 6.34 to 5.85 mA at ss_hot. The rppd half keeps part of the inter-stage
+loading's track of the resistor corner.
+

@@ -47,13 +47,13 @@ the trap slip, which more than doubles the impedance at every corner, was plante
 Slip that moves the model
 -------------------------
 
-The second circuit fault (``tests/faults/driver_tail_width.patch``) drops a digit from the width of the driver's tail
-emitter resistor, 6 um in place of 60 um, with its comment left at 11.4 ohm. The resistor becomes about 114 ohm and
-the tail that bounds the drive is cut to a small part of its current. The row model_psat, the model's own output
-power at the +5 dBm drive at ss_cold, catches it. With the patch applied to a copy, ``signoff sim signoff/pa.toml
-model --corner ss_cold`` read -0.72 dBm from the model against the 14 dBm of the row, and the transistors gave -0.66
-dBm at +5 dBm (extracted output stage and bias). The model still followed the transistors within 0.07 dB, so
-model_pout alone would not catch this slip.
+The second circuit fault (``tests/faults/driver_tail_width.patch``) drops a digit from the width of the rppd half of
+the driver's tail emitter resistor, 6 um in place of 60 um, with its comment left at 5.8 ohm. The resistor becomes
+about 64 ohm in place of 11.6 and the tail that bounds the drive is cut to about a fifth of its current. The row
+model_psat, the model's own output power at the +5 dBm drive at ss_cold, catches it. With the patch applied to a
+copy, ``signoff sim signoff/pa.toml model --corner ss_cold`` read 3.86 dBm from the model against the 14 dBm of the
+row, and the transistors gave 3.94 dBm at +5 dBm (extracted output stage and bias). The model still followed the
+transistors within 0.08 dB, so model_pout alone would not catch this slip.
 
 A slip by a factor of 2 in the same resistor was worked through by hand first. The tail follows the Vbe step over
 the resistor, so with twice the resistance it falls to about 0.6 of its current, and from the drive points at tt

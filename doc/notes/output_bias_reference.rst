@@ -18,8 +18,9 @@ coupling caps is 0.6 ns (4 pF) and 0.55 ns (2.7 pF). The ballasts also set the b
 self-heating moves its current by a few percent; no emitter ballast is used (see Output power drift from
 self-heating).
 
-vco comes from a Vbe multiplier (3k over 8k on an Nx=10 shunt) fed from vcc through 270 ohm. It sits at about
-1.4 Vbe, so the common-emitter collectors stay near 0.37 V over temperature. A follower cannot serve here,
+vco comes from a Vbe multiplier (4.6k over 8k on an Nx=10 shunt) fed from vcc through 270 ohm. It sits at about
+1.58 Vbe, so the common-emitter collectors stay near 0.5 V. The upper resistor was 3k (1.4 Vbe, 0.37 V) until the
+mend of design note Inside the band. A follower cannot serve here,
 because its base would sit one Vbe above vco, at 2.0 to 2.2 V, above the 1.9 V supply. The shunt sinks whatever
 the cascodes return and sources up to its standing current. The shunt and its divider return to ground through
 an Nx=10, m=4 HBT whose base is vbo_a, saturated at about 30 mV while the bias is up. With iref at zero the

@@ -35,3 +35,15 @@ emitter ballast large enough to halve the array's thermal gain (about 6 ohm a de
 driven mean current) would cost about 2.6 dB of small-signal gain, so none is used. If a corner needs more
 margin, a 30 ns run (the same windows, the early one ending at 13.5 ns) would leave about 40% of the
 present drift.
+
+Longer runs where it binds
+--------------------------
+
+With vco raised and the tail's half of rsil (design note Inside the band) the common-emitter devices dissipate
+more and the cold corners drive harder. Off the saturated plateau the drift then passed the bound in two places
+(10 ns and 25 ns scratch runs of the whole amplifier, extracted output stage and bias): 0.08 to 0.10 dB at 6 GHz
+at ff_cold, on the band's lower skirt, and 0.052 dB in the low range at ff_cold (``signoff run signoff/pa.toml``
+on a copy). Those runs are longer, with the same windows 16.5 ns apart: the rows at 6 GHz at ff_cold (pout_6g,
+vce_peak_6g) run 35 ns, where the same scratch run drifts 0.015 dB, and the lsig_lo and range benches run 30 ns. The
+settling bound itself is unchanged.
+

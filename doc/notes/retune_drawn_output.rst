@@ -145,3 +145,6 @@ balun series cap 290 fF and output coil 1.3 nH         1.014           gain_hi 1
 Every change that lifts mu at the crossing above 1 also leaves a run at ff_cold that has not settled to 0.05 dB
 within 25 ns, where the circuit as it stands settles to 0.036 dB at 9 GHz and 0.046 dB at 12 GHz. The fast cold
 runs have little settling margin, and the case stays open with its best figure, 1.014.
+
+The inter-stage network and the balun's output section were retuned again for the band's interior (design note
+Inside the band). The table above holds the values of this retune.

@@ -3,13 +3,14 @@
 A power amplifier macro for an X-band transceiver on IHP SG13G2. It takes a differential input from the on-chip
 upconverter and drives a single-ended 50 ohm antenna port, with two power ranges set by a static pin. The
 specification's target is 14 dBm saturated from 6 to 12 GHz at +5 dBm of drive. The rows pout_6g and pout_12g of
-the results table (output power at 6 and at 12 GHz, +5 dBm drive, high range) hold the band edges to that target.
-Inside the band the target is missed at 7.5 GHz at ss_cold (13.57 dBm, row pout_7g5, from `make signoff` on the extracted output stage and bias), and the peak collector-emitter
-voltage at 6.5 GHz at ff_cold is 3.574 V against 3.5 V (row vce_peak_6g5). Both stand in signoff/pending.
+the results table (output power at 6 and at 12 GHz, +5 dBm drive, high range) hold the band edges to that target,
+and pout_7g5 and vce_peak_6g5 hold the band's interior where it comes closest: the output power at 7.5 GHz at
+ss_cold and the peak collector-emitter voltage at 6.5 GHz at ff_cold (design note Inside the band).
 
 The driver is an emitter-coupled npn13G2 pair on a tail current source, under a cascode. At the +5 dBm drive the
-pair is fully switched, so the differential current that it passes on is its tail current. The tail is
-proportional to absolute temperature and bounds the drive into the rest of the chain. An inter-stage bandpass of
+pair is fully switched, so the differential current that it passes on is its tail current. The tail is a
+Vbe step proportional to absolute temperature over an emitter resistor that is half rsil, so it rises less steeply
+than absolute temperature, and it bounds the drive into the rest of the chain. An inter-stage bandpass of
 two coupled resonators turns that current into the base swing of the output stage, a pseudo-differential npn13G2
 cascode in deep class-AB. The output stage is built as two segments, A with 60% of the emitters and B with 40%, and
 each half of each segment is a separate device, so that mismatch acts between the halves. Its bases sit on
@@ -45,102 +46,102 @@ From `make signoff`, at the corners that each row names. The output stage and th
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| Small-signal gain, 6 to 12 GHz, high range | extracted | at least 15 | 15.479 | dB | ss_hot | 15.479 | 19.987 | met |
-| Psat at 9 GHz, +5 dBm drive, high range | extracted | at least 14 | 15.741 | dBm | ss_cold | 15.741 | 19.53 | met |
-| Psat at 9 GHz, +5 dBm drive, low range | extracted | at least 8 | 8.7915 | dBm | ss_cold | 8.7915 | 12.47 | met |
-| PAE at 9 GHz, +5 dBm drive, high range | extracted | at least 15 | 24.06 | % | ss_cold | 24.06 | 37.919 | met |
-| Stability mu above 1, 0.1 to 30 GHz, differential input, high range | extracted | at least 1 | 1.0258 |  | ss_cold | 1.0258 | 1.0669 | met |
-| Stability mu above 1, 0.1 to 30 GHz, common-mode input, high range | extracted | at least 1 | 1.026 |  | ss_cold | 1.026 | 1.0669 | met |
-| Stability mu above 1, 0.1 to 30 GHz, differential input, low range | extracted | at least 1 | 1.0669 |  | tt | 1.0669 | 1.0669 | met |
-| Stability mu above 1, 0.1 to 30 GHz, common-mode input, low range | extracted | at least 1 | 1.0669 |  | tt | 1.0669 | 1.0669 | met |
-| Peak collector-emitter voltage of every output HBT, +5 dBm drive, high range | extracted | at most 3.5 | 3.2087 | V | ff_cold | 2.529 | 3.2087 | met |
-| Peak collector-emitter voltage of every output HBT, +5 dBm drive, low range | extracted | at most 3.5 | 2.4066 | V | ff_cold | 1.9795 | 2.4066 | met |
-| Peak collector-emitter voltage of every output HBT with mismatch, +5 dBm drive, high range | extracted | at most 3.5 | 2.8004 | V | tt sample 5 | 2.6214 | 2.8004 | met |
-| DC power at 9 GHz, +5 dBm drive, high range | extracted | at most 200 | 195.95 | mW | tt | 195.95 | 195.95 | met |
-| Whole PA from power-up, output power at 9 GHz, +5 dBm drive, high range, typical | extracted | at least 14 | 18.109 | dBm | tt | 18.109 | 18.109 | met |
-| Whole PA from power-up, output power at 9 GHz, +5 dBm drive, high range | extracted | at least 14 | 15.743 | dBm | ss_cold | 15.743 | 19.533 | met |
-| Behavioural model against the transistors, output power at the +5 dBm drive | model, fitted to extracted | at most 0.5 | 0.1905 | dB | ff_cold | 0.0031 | 0.1905 | met |
-| Input reflection to 100 ohms differential, 6 to 12 GHz | extracted | at most -8 | -10.341 | dB | ff_cold | -12.169 | -10.341 | met (stretch) |
-| Lower 3 dB edge of the small-signal gain | extracted | at most 5 | 9.347 | GHz | ff_cold | 8.909 | 9.347 | missed (stretch) |
-| Upper 3 dB edge of the small-signal gain | extracted | at least 13 | 12.016 | GHz | ss_hot | 12.016 | 13.495 | missed (stretch) |
-| Behavioural model's output power at the +5 dBm drive, 9 GHz, high range | model, fitted to extracted | at least 14 | 15.738 | dBm | ss_cold | 15.738 | 15.738 | met |
-| Driver mean collector current at the +5 dBm drive over its quiescent current, high range | extracted | at most 1.5 | 0.9807 |  | tt | 0.9676 | 0.9807 | met |
+| Small-signal gain, 6 to 12 GHz, high range | extracted | at least 15 | 15.345 | dB | ss_hot | 15.345 | 20.168 | met |
+| Psat at 9 GHz, +5 dBm drive, high range | extracted | at least 14 | 16.267 | dBm | ss_cold | 16.267 | 19.215 | met |
+| Psat at 9 GHz, +5 dBm drive, low range | extracted | at least 8 | 9.2146 | dBm | ss_cold | 9.2146 | 13.361 | met |
+| PAE at 9 GHz, +5 dBm drive, high range | extracted | at least 15 | 26.555 | % | ss_cold | 26.555 | 34.329 | met |
+| Stability mu above 1, 0.1 to 30 GHz, differential input, high range | extracted | at least 1 | 1.0217 |  | ss_cold | 1.0217 | 1.0677 | met |
+| Stability mu above 1, 0.1 to 30 GHz, common-mode input, high range | extracted | at least 1 | 1.0219 |  | ss_cold | 1.0219 | 1.0677 | met |
+| Stability mu above 1, 0.1 to 30 GHz, differential input, low range | extracted | at least 1 | 1.0677 |  | tt | 1.0677 | 1.0677 | met |
+| Stability mu above 1, 0.1 to 30 GHz, common-mode input, low range | extracted | at least 1 | 1.0677 |  | tt | 1.0677 | 1.0677 | met |
+| Peak collector-emitter voltage of every output HBT, +5 dBm drive, high range | extracted | at most 3.5 | 2.8911 | V | ff_cold | 2.3405 | 2.8911 | met |
+| Peak collector-emitter voltage of every output HBT, +5 dBm drive, low range | extracted | at most 3.5 | 2.3385 | V | ff_cold | 1.8543 | 2.3385 | met |
+| Peak collector-emitter voltage of every output HBT with mismatch, +5 dBm drive, high range | extracted | at most 3.5 | 2.7944 | V | tt sample 5 | 2.5672 | 2.7944 | met |
+| DC power at 9 GHz, +5 dBm drive, high range | extracted | at most 200 | 197.14 | mW | tt | 197.14 | 197.14 | met |
+| Whole PA from power-up, output power at 9 GHz, +5 dBm drive, high range, typical | extracted | at least 14 | 18.274 | dBm | tt | 18.274 | 18.274 | met |
+| Whole PA from power-up, output power at 9 GHz, +5 dBm drive, high range | extracted | at least 14 | 16.268 | dBm | ss_cold | 16.268 | 19.215 | met |
+| Behavioural model against the transistors, output power at the +5 dBm drive | model, fitted to extracted | at most 0.5 | 0.0414 | dB | tt | 0.0107 | 0.0414 | met |
+| Input reflection to 100 ohms differential, 6 to 12 GHz | extracted | at most -8 | -10.339 | dB | ff_cold | -12.166 | -10.339 | met (stretch) |
+| Lower 3 dB edge of the small-signal gain | extracted | at most 5 | 9.411 | GHz | ff_cold | 9.033 | 9.411 | missed (stretch) |
+| Upper 3 dB edge of the small-signal gain | extracted | at least 13 | 12.25 | GHz | ss_hot | 12.25 | 13.62 | missed (stretch) |
+| Behavioural model's output power at the +5 dBm drive, 9 GHz, high range | model, fitted to extracted | at least 14 | 16.256 | dBm | ss_cold | 16.256 | 16.256 | met |
+| Driver mean collector current at the +5 dBm drive over its quiescent current, high range | extracted | at most 1.5 | 0.9807 |  | tt | 0.9678 | 0.9807 | met |
 | Segment B base bias in the low range, driven | extracted | at most 0.1 | -0 | V | tt | -0 | -0 | met |
-| Ring-down after current kicks into the centre taps, collectors and cascode bases, high range | extracted | at most -6 | -46.71 | dB | ff_cold | -47.44 | -46.71 | met |
-| Ring-down after current kicks into the centre taps, collectors and cascode bases, low range | extracted | at most -6 | -46.76 | dB | ff_cold | -47.32 | -46.76 | met |
-| Drain-source voltage left to the PMOS feeds of the output reference branches | extracted | at least 0.15 | 0.19664 | V | ss_cold | 0.19664 | 0.43921 | met |
+| Ring-down after current kicks into the centre taps, collectors and cascode bases, high range | extracted | at most -6 | -35.42 | dB | ff_cold | -47.42 | -35.42 | met |
+| Ring-down after current kicks into the centre taps, collectors and cascode bases, low range | extracted | at most -6 | -46.73 | dB | ff_cold | -47.3 | -46.73 | met |
+| Drain-source voltage left to the PMOS feeds of the output reference branches | extracted | at least 0.15 | 0.19664 | V | ss_cold | 0.19664 | 0.4392 | met |
 | Drain-source voltage left to the PMOS feed of the driver reference branch | extracted | at least 0.15 | 1.0044 | V | ss_cold | 1.0044 | 1.2168 | met |
-| Collector common mode over differential at 9 GHz, driven, high range | extracted | at most 0.05 | 0.0061 |  | ff_cold | 0.0047 | 0.0061 | met |
-| Largest excursion of the vco and vcd one-cycle mean under the +5 dBm drive, high range | extracted | at most 20 | 13.275 | mV | ff_cold | 8.2009 | 13.275 | met |
-| Peak collector-base voltage of every output HBT (the kit's vbc_max), +5 dBm drive, high range | extracted | at most 5.1 | 2.4924 | V | ff_cold | 1.7478 | 2.4924 | met |
-| Peak collector-base voltage of every output HBT (the kit's vbc_max), +5 dBm drive, low range | extracted | at most 5.1 | 1.6232 | V | ff_cold | 1.1729 | 1.6232 | met |
-| Driver stack headroom, the saturation edge at the bench temperature less the largest forward base-collector voltage of tail, pair and cascode, settled | extracted | at least 0.1 | 0.1129 | V | ss_hot | 0.1129 | 0.2214 | met |
-| Output power at 6 GHz, +5 dBm drive, high range | extracted | at least 14 | 15.201 | dBm | ff_cold f0=6000000000.0 | 15.201 | 15.201 | met |
-| Output power at 12 GHz, +5 dBm drive, high range | extracted | at least 14 | 14.742 | dBm | ss_cold f0=12000000000.0 | 14.742 | 14.742 | met |
-| Peak collector-emitter voltage of every output HBT at 6 GHz, +5 dBm drive, high range | extracted | at most 3.5 | 3.066 | V | ff_cold f0=6000000000.0 | 3.066 | 3.066 | met |
-| Peak collector-emitter voltage of every output HBT at 12 GHz, +5 dBm drive, high range | extracted | at most 3.5 | 3.1273 | V | ff_cold f0=12000000000.0 | 3.1273 | 3.1273 | met |
-| Output power at 7.5 GHz, +5 dBm drive, high range | extracted | at least 14 | 13.566 | dBm | ss_cold f0=7500000000.0 | 13.566 | 13.566 | missed |
-| Peak collector-emitter voltage of every output HBT at 6.5 GHz, +5 dBm drive, high range | extracted | at most 3.5 | 3.5739 | V | ff_cold f0=6500000000.0 | 3.5739 | 3.5739 | missed |
-| Peak collector-emitter voltage of every output HBT with no supply feed inductance, +5 dBm drive, high range | extracted | at most 3.5 | 3.1829 | V | ff_cold lfeed=0 | 3.1829 | 3.1829 | met |
-| Peak collector-emitter voltage of every output HBT with 0.5 nH of supply feed, +5 dBm drive, high range | extracted | at most 3.5 | 3.2157 | V | ff_cold lfeed=5e-10 | 3.2157 | 3.2157 | met |
-| High range over low range output power at the +5 dBm drive | extracted | at least 4 | 7.0599 | dB | ff_cold | 7.0599 | 7.0599 | met |
-| Low-range DC power over high-range DC power at the +5 dBm drive | extracted | at most 0.6 | 0.5253 |  | tt | 0.5253 | 0.5253 | met |
-| Output power after enable by iref with the drive present, 9 GHz, high range | extracted | at least 14 | 15.753 | dBm | ss_cold tstop=5e-08 | 15.753 | 15.753 | met |
-| Peak collector-emitter voltage of every output HBT through enable by iref with the drive present | extracted | at most 3.5 | 3.1866 | V | ff_cold tstop=4.5e-08 | 3.1866 | 3.1866 | met |
-| Peak collector-emitter voltage of every output HBT through enable by iref from an open pin with the drive present, 6 GHz, 85 C | extracted | at most 3.5 | 3.2069 | V | ff_cold f0=6000000000.0 rsink=1000000000.0 temp=85 tstop=4.5e-08 | 3.2069 | 3.2069 | met |
-| Collector common-mode impedance per side, 12 to 24 GHz, supply feed 0 to 0.5 nH | extracted | at most 5 | 4.5362 | ohm | ss_cold | 4.0998 | 4.5362 | met |
+| Collector common mode over differential at 9 GHz, driven, high range | extracted | at most 0.05 | 0.0058 |  | ff_cold | 0.0047 | 0.0058 | met |
+| Largest excursion of the vco and vcd one-cycle mean under the +5 dBm drive, high range | extracted | at most 20 | 17.895 | mV | ff_cold | 8.7604 | 17.895 | met |
+| Peak collector-base voltage of every output HBT (the kit's vbc_max), +5 dBm drive, high range | extracted | at most 5.1 | 2.3214 | V | ff_cold | 1.5662 | 2.3214 | met |
+| Peak collector-base voltage of every output HBT (the kit's vbc_max), +5 dBm drive, low range | extracted | at most 5.1 | 1.5612 | V | ff_cold | 1.0857 | 1.5612 | met |
+| Driver stack headroom, the saturation edge at the bench temperature less the largest forward base-collector voltage of tail, pair and cascode, settled | extracted | at least 0.1 | 0.119 | V | ss_hot | 0.119 | 0.2153 | met |
+| Output power at 6 GHz, +5 dBm drive, high range | extracted | at least 14 | 15.681 | dBm | ff_cold f0=6000000000.0 tstop=3.5e-08 | 15.681 | 15.681 | met |
+| Output power at 12 GHz, +5 dBm drive, high range | extracted | at least 14 | 15.886 | dBm | ss_cold f0=12000000000.0 | 15.886 | 15.886 | met |
+| Peak collector-emitter voltage of every output HBT at 6 GHz, +5 dBm drive, high range | extracted | at most 3.5 | 3.0722 | V | ff_cold f0=6000000000.0 tstop=3.5e-08 | 3.0722 | 3.0722 | met |
+| Peak collector-emitter voltage of every output HBT at 12 GHz, +5 dBm drive, high range | extracted | at most 3.5 | 2.8057 | V | ff_cold f0=12000000000.0 | 2.8057 | 2.8057 | met |
+| Output power at 7.5 GHz, +5 dBm drive, high range | extracted | at least 14 | 14.406 | dBm | ss_cold f0=7500000000.0 | 14.406 | 14.406 | met |
+| Peak collector-emitter voltage of every output HBT at 6.5 GHz, +5 dBm drive, high range | extracted | at most 3.5 | 3.1763 | V | ff_cold f0=6500000000.0 | 3.1763 | 3.1763 | met |
+| Peak collector-emitter voltage of every output HBT with no supply feed inductance, +5 dBm drive, high range | extracted | at most 3.5 | 2.9164 | V | ff_cold lfeed=0 | 2.9164 | 2.9164 | met |
+| Peak collector-emitter voltage of every output HBT with 0.5 nH of supply feed, +5 dBm drive, high range | extracted | at most 3.5 | 2.8862 | V | ff_cold lfeed=5e-10 | 2.8862 | 2.8862 | met |
+| High range over low range output power at the +5 dBm drive | extracted | at least 4 | 5.8536 | dB | ff_cold | 5.8536 | 5.8536 | met |
+| Low-range DC power over high-range DC power at the +5 dBm drive | extracted | at most 0.6 | 0.5113 |  | tt | 0.5113 | 0.5113 | met |
+| Output power after enable by iref with the drive present, 9 GHz, high range | extracted | at least 14 | 16.279 | dBm | ss_cold tstop=5e-08 | 16.279 | 16.279 | met |
+| Peak collector-emitter voltage of every output HBT through enable by iref with the drive present | extracted | at most 3.5 | 2.9025 | V | ff_cold tstop=4.5e-08 | 2.9025 | 2.9025 | met |
+| Peak collector-emitter voltage of every output HBT through enable by iref from an open pin with the drive present, 6 GHz, 85 C | extracted | at most 3.5 | 3.0613 | V | ff_cold f0=6000000000.0 rsink=1000000000.0 temp=85 tstop=4.5e-08 | 3.0613 | 3.0613 | met |
+| Collector common-mode impedance per side, 12 to 24 GHz, supply feed 0 to 0.5 nH | extracted | at most 5 | 4.5685 | ohm | ss_cold | 4.109 | 4.5685 | met |
 | Lowest resonance of the impedance into vcc with 0.5 nH of supply feed | extracted | at most 6 | 0.685 | GHz | ss_cold | 0.6772 | 0.685 | met |
-| Q of the lowest resonance into vcc with 0.5 nH of supply feed | extracted | at most 2 | 0.5402 |  | ss_hot | 0.4658 | 0.5402 | met |
-| Least phase margin of the bias loops, both ranges | extracted | at least 45 | 49.85 | deg | ff_cold | 49.85 | 70.4 | met |
+| Q of the lowest resonance into vcc with 0.5 nH of supply feed | extracted | at most 2 | 0.5368 |  | ss_hot | 0.4525 | 0.5368 | met |
+| Least phase margin of the bias loops, both ranges | extracted | at least 45 | 49.87 | deg | ff_cold | 49.87 | 70.38 | met |
 
 Driven benches, each run of the same sign-off from its post (corner, then the frequency, supply feed or run length where a row sets one):
 
 | Bench | Run | Pout (dBm) | PAE (%) | Pdc (mW) | Peak Vce (V) | Settled |
 |---|---|---|---|---|---|---|
-| lsig_hi | tt | 18.1084 | 31.4002 | 195.9467 | 2.8259 | yes |
-| lsig_hi | ss_hot | 17.1297 | 27.5421 | 176.0057 | 2.5805 | yes |
-| lsig_hi | ss_cold | 15.7411 | 24.0596 | 142.7467 | 2.5290 | yes |
-| lsig_hi | ss_cold f0=12000000000.0 | 14.7422 | 18.6870 | 142.5468 | 2.4113 | yes |
-| lsig_hi | ss_cold f0=7500000000.0 | 13.5659 | 15.9893 | 122.3783 | 2.2335 | yes |
-| lsig_hi | ff_cold | 19.5297 | 37.9194 | 228.3099 | 3.2087 | yes |
-| lsig_hi | ff_cold f0=12000000000.0 | 19.1613 | 30.2641 | 261.9446 | 3.1273 | yes |
-| lsig_hi | ff_cold f0=6000000000.0 | 15.2007 | 14.0852 | 212.6796 | 3.0660 | yes |
-| lsig_hi | ff_cold f0=6500000000.0 | 20.0459 | 37.5404 | 260.7835 | 3.5739 | yes |
-| lsig_hi | ff_cold lfeed=0 | 19.5259 | 37.9084 | 228.1715 | 3.1829 | yes |
-| lsig_hi | ff_cold lfeed=5e-10 | 19.5298 | 37.9212 | 228.3089 | 3.2157 | yes |
-| lsig_lo | tt | 11.3403 | 10.1558 | 102.9295 | 2.2221 | yes |
-| lsig_lo | ss_hot | 10.4516 | 8.4981 | 93.3569 | 2.0548 | yes |
-| lsig_lo | ss_cold | 8.7915 | 5.8979 | 74.7501 | 1.9795 | yes |
-| lsig_lo | ff_cold | 12.4698 | 12.6697 | 114.4243 | 2.4066 | yes |
-| powerup | tt | 18.1093 | 31.4036 | 195.9724 | 2.8306 | yes |
-| powerup | ss_hot | 17.1339 | 27.5612 | 176.0663 | 2.5830 | yes |
-| powerup | ss_cold | 15.7426 | 24.0624 | 142.7842 | 2.5328 | yes |
-| powerup | ff_cold | 19.5332 | 37.9370 | 228.3966 | 3.2139 | yes |
-| enable | ss_cold tstop=5e-08 | 15.7528 | 24.0998 | 142.9293 | 2.3995 | yes |
-| enable | ff_cold f0=6000000000.0 rsink=1000000000.0 temp=85 tstop=4.5e-08 | 16.6091 | 18.1130 | 235.4234 | 3.2069 | yes |
-| enable | ff_cold tstop=4.5e-08 | 19.5442 | 37.9583 | 228.8703 | 3.1866 | yes |
+| lsig_hi | tt | 18.2712 | 32.4645 | 197.1374 | 2.7304 | yes |
+| lsig_hi | ss_hot | 16.8450 | 27.0270 | 167.2354 | 2.4367 | yes |
+| lsig_hi | ss_cold | 16.2667 | 26.5555 | 147.5031 | 2.3405 | yes |
+| lsig_hi | ss_cold f0=12000000000.0 | 15.8865 | 22.5592 | 157.9028 | 2.3781 | yes |
+| lsig_hi | ss_cold f0=7500000000.0 | 14.4061 | 19.0102 | 128.4509 | 2.1644 | yes |
+| lsig_hi | ff_cold | 19.2145 | 34.3291 | 233.8876 | 2.8911 | yes |
+| lsig_hi | ff_cold f0=12000000000.0 | 18.6408 | 24.7486 | 282.7016 | 2.8057 | yes |
+| lsig_hi | ff_cold f0=6000000000.0 tstop=3.5e-08 | 15.6808 | 14.9840 | 225.7586 | 3.0722 | yes |
+| lsig_hi | ff_cold f0=6500000000.0 | 19.5468 | 36.3311 | 239.2679 | 3.1763 | yes |
+| lsig_hi | ff_cold lfeed=0 | 19.2136 | 34.3351 | 233.7995 | 2.9164 | yes |
+| lsig_hi | ff_cold lfeed=5e-10 | 19.2142 | 34.3279 | 233.8819 | 2.8862 | yes |
+| lsig_lo | tt | 11.3186 | 10.3025 | 100.8037 | 2.0902 | yes |
+| lsig_lo | ss_hot | 9.7995 | 7.3458 | 86.9400 | 1.9021 | yes |
+| lsig_lo | ss_cold | 9.2146 | 6.8338 | 75.8497 | 1.8543 | yes |
+| lsig_lo | ff_cold | 13.3609 | 15.3290 | 120.8124 | 2.3385 | yes |
+| powerup | tt | 18.2736 | 32.4729 | 197.1976 | 2.7319 | yes |
+| powerup | ss_hot | 16.8466 | 27.0279 | 167.2980 | 2.4332 | yes |
+| powerup | ss_cold | 16.2676 | 26.5569 | 147.5276 | 2.3388 | yes |
+| powerup | ff_cold | 19.2155 | 34.3288 | 233.9460 | 2.8922 | yes |
+| enable | ss_cold tstop=5e-08 | 16.2795 | 26.6022 | 147.7143 | 2.3196 | yes |
+| enable | ff_cold f0=6000000000.0 rsink=1000000000.0 temp=85 tstop=4.5e-08 | 15.9620 | 16.1721 | 224.4699 | 3.0613 | yes |
+| enable | ff_cold tstop=4.5e-08 | 19.2183 | 34.3060 | 234.2599 | 2.9025 | yes |
 
 Model bench of the same sign-off at each corner: the transistors' and the model's output power at the +5 dBm drive, and the model's small-signal gain, output 1 dB compression point, saturated output, AM-PM at +5 dBm, and EVM and ACPR of 200 Msym/s records (root-raised-cosine, roll-off 0.35) at 6 dB below the saturated output:
 
 | Corner | Pout, transistors (dBm) | Pout, model (dBm) | Error (dB) | Gain (dB) | OP1dB (dBm) | Saturated (dBm) | AM-PM (deg) | EVM QPSK (%) | EVM 16-QAM (%) | ACPR 16-QAM (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 18.11 | 18.12 | 0.01 | 19.90 | 14.00 | 18.61 | 0.49 | 1.67 | 4.32 | -32.01 |
-| ss_hot | 17.13 | 17.14 | 0.01 | 18.24 | 14.10 | 17.49 | 0.90 | 1.27 | 3.32 | -34.29 |
-| ss_cold | 15.74 | 15.74 | 0.00 | 20.46 | 8.69 | 16.36 | 6.03 | 2.47 | 6.43 | -28.51 |
-| ff_cold | 19.53 | 19.34 | 0.19 | 23.01 | 12.53 | 20.11 | -7.52 | 2.45 | 6.38 | -28.58 |
+| tt | 18.27 | 18.23 | 0.04 | 19.84 | 14.01 | 18.78 | -6.30 | 1.73 | 4.46 | -31.72 |
+| ss_hot | 16.84 | 16.87 | 0.02 | 17.67 | 13.17 | 17.45 | -2.63 | 1.58 | 4.09 | -32.49 |
+| ss_cold | 16.27 | 16.26 | 0.01 | 20.69 | 9.25 | 16.92 | 4.20 | 2.47 | 6.43 | -28.52 |
+| ff_cold | 19.21 | 19.23 | 0.02 | 22.72 | 17.62 | 19.25 | -37.45 | 1.71 | 4.26 | -32.07 |
 
 The drawn block's own rows, from signoff/pa_output.toml in the same run:
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| Output stage with the lumped balun into 50 ohm, driven at 9 GHz as the driver drives it at the +5 dBm input, output power | extracted | at least 14 | 15.782 | dBm | ss_cold | 15.782 | 19.555 | met |
-| Output stage with the lumped balun into 50 ohm, driven as above, peak collector-emitter voltage of every output HBT | extracted | at most 3.5 | 3.2136 | V | ff_cold | 2.5343 | 3.2136 | met |
+| Output stage with the lumped balun into 50 ohm, driven at 9 GHz as the driver drives it at the +5 dBm input, output power | extracted | at least 14 | 16.314 | dBm | ss_cold | 16.314 | 19.221 | met |
+| Output stage with the lumped balun into 50 ohm, driven as above, peak collector-emitter voltage of every output HBT | extracted | at most 3.5 | 2.8881 | V | ff_cold | 2.3418 | 2.8881 | met |
 
 The drawn block's own rows, from signoff/pa_bias.toml in the same run:
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| Drain-source voltage left to the PMOS feeds of the output reference branches, loaded by the output stage and driver | extracted | at least 0.15 | 0.19664 | V | ss_cold | 0.19664 | 0.43921 | met |
+| Drain-source voltage left to the PMOS feeds of the output reference branches, loaded by the output stage and driver | extracted | at least 0.15 | 0.19664 | V | ss_cold | 0.19664 | 0.4392 | met |
 <!-- end of results -->
 
 ## Set-up
@@ -218,9 +219,8 @@ in the kit's model is about 5.5 ns.
 
 The datasheet, doc/datasheet.rst, describes the bias, the supply and the behavioural model. What is not met stands in
 signoff/pending, each item with its reason and the design note that records the attempts at it: the stability case
-that `make crossings` found at one crossing, the missed stretch rows of the small-signal bandwidth, the output power
-at 7.5 GHz at ss_cold and the peak collector-emitter voltage at 6.5 GHz at ff_cold (design note Inside the band),
-and the CPU budget of a driven transient, which the slowest runs miss in some sign-offs.
+that `make crossings` found at one crossing, the missed stretch rows of the small-signal bandwidth and the CPU
+budget of a driven transient, which the slowest runs miss in some sign-offs.
 
 ## Layout
 
