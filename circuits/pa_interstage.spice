@@ -5,7 +5,8 @@ Xlfp inp tap gnd coil l=0.7n q=15  $ shunt arm of the step-up, 0.7 nH lifts the 
 Xlfn inn tap gnd coil l=0.7n q=15
 
 * loading for a low q, across the feed coils
-* the same rppd as the driver's tail resistor, so the base swing tracks the tail over the corners
+* the same rppd as the rppd half of the driver's tail resistor, so the base swing keeps part of the
+* tail's track of the resistor corner
 Xrap inp tap gnd rppd w=4u l=3.235u b=0  $ 228 ohm, sets the transimpedance
 Xran inn tap gnd rppd w=4u l=3.235u b=0
 
