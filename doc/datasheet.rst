@@ -231,7 +231,8 @@ replica. The step is therefore proportional to absolute temperature, and the tai
 the tail resistor is the same rppd as the inter-stage loading, so the base swing at the output stage follows the
 resistor corner. The other half is rsil, whose temperature coefficient of +3100 ppm/K makes the tail rise less than
 absolute temperature: against a tail on rppd alone it is 5 to 7% larger at -40 C, where 7.5 GHz at ss_cold needs the
-drive, and 8% smaller at 85 C. A further HBT draws its base current from qb's feed and
+drive, and 8% smaller at 85 C (operating points of the whole amplifier, extracted output stage and bias, design note
+PTAT driver tail). A further HBT draws its base current from qb's feed and
 lengthens the Vbe step where the current gain is low, at the slow corner and hot, where the output stage needs more
 drive.
 
@@ -242,10 +243,12 @@ capacitor between them, which keeps the supply's ring out of the driver's cascod
 Each output segment has a beta-helper mirror. Its reference HBT runs at the array's current density, from a feed
 sized for the segment's ratio with 10% added for the reference's self-heating, and its base returns to vbo through
 the ballast times the emitters that it stands for. A helper HBT drives vbo and carries a standing bleed. The
-quiescent current of each segment is set by iref through the mirror ratio. vco sits near 1.58 Vbe, 1.33 V at tt,
-which holds the common-emitter collectors near 0.5 V. Its level is set by the cascodes' peak collector-emitter
-voltage at the balun's lower edge at ff_cold, against the common-emitter devices' self-heating, which grows with it.
-A 0.15 pF capacitor at the multiplier's base keeps the drive's ripple on vco from being rectified there. The multiplier's standing current supplies the cascode base
+quiescent current of each segment is set by iref through the mirror ratio. vco sits near 1.58 Vbe, 1.33 V at tt
+(operating point of the whole amplifier, extracted output stage and bias), which holds the common-emitter
+collectors near 0.5 V. Its level is set by the cascodes' peak collector-emitter voltage at the balun's lower edge at
+ff_cold, against the common-emitter devices' self-heating, which grows with it. A 0.15 pF capacitor at the
+multiplier's base keeps the drive's ripple on vco from being rectified there (design note Ripple rectified at the vco
+multiplier). The multiplier's standing current supplies the cascode base
 current under drive, and the multiplier sinks whatever the cascodes return.
 
 Loops and headroom
