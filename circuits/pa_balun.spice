@@ -22,10 +22,10 @@ Xcb inn trap cap_cmim w=15.5u l=15.5u
 Xltrap trap gnd gnd coil l=80p q=15  $ 21 GHz with 360 fF
 
 * secondary series cap and output shunt coil, the coil also the dc path of out to ground
-* 390 fF and 1.67 nH lift the collectors' load at 7 to 8 GHz, where the inter-stage network is
-* least at ss_cold. a smaller cap lifts the load at 6.25 GHz at ff_cold, where the cascodes' peak
-* vce then passes 3.5 V when the drive starts
-Xcse sec out cap_cmim w=16.07u l=16.07u  $ 390 fF
+* 395 fF and 1.67 nH lift the collectors' load at 7 to 8 GHz, where the inter-stage network is
+* least at ss_cold. a smaller cap lifts the load at 6.1 to 6.25 GHz at ff, where the cascodes' peak
+* vce then passes 3.5 V as the drive starts
+Xcse sec out cap_cmim w=16.18u l=16.18u  $ 395 fF
 Xlo out gnd gnd coil l=1.67n q=15
 
 * centre tap decaps

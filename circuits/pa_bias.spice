@@ -85,20 +85,30 @@ Xr_zb zb gnd gnd rppd w=1u l=7.4u b=0
 Xr_xb xb gnd gnd rhigh w=0.5u l=28.13u b=11
 
 * cascode base reference, a vbe multiplier fed from vcc
-* vco tracks 1.58 vbe, 1.33 V at tt, so the ce collectors sit near 0.5 V. the level is set by
-* the cb devices' peak vce, collector peak less vco plus a vbe, at the balun's lower edge at
-* ff_cold, and by the ce devices' self-heating, which grows with it. a follower would
-* need its base above vcc. the cascode base current, up to 0.25 mA under drive, comes out of
-* the shunt's standing current, so that is 2.5 mA and the shunt keeps about 20 ohm.
-* the multiplier returns through a switch on segment a's base bias. with iref at zero nothing
-* flows and vco rests at vcc, where the cascodes are safe while the bases come up.
-Xr_vf vcc vco gnd rppd w=10u l=10u b=0  $ 270 ohm
+* vco is 1.65 vbe at 27 C, 1.39 V at tt, set by the cb devices' peak vce at the balun's lower edge at
+* ff and by the ce devices' self-heating. the multiplier returns through a switch on segment a's base
+* bias, so with iref at zero vco rests at vcc, where the cascodes are safe while the bases come up.
+* the cascodes saturate at the collectors' troughs at the lower band edge and draw their base current
+* from the shunt's standing current. 202 ohm keeps the shunt conducting there at ff, where 246 ohm
+* let vco sag 70 to 90 mV at the burst's start
+Xr_vf vcc vco gnd rppd w=10u l=7.5u b=0  $ 202 ohm, 2.7 mA at tt
 Xq_vs vco bs es gnd npn13G2 Nx=10
-Xr_vu vco bs gnd rppd w=1u l=17.7u b=0  $ 4.6k
-Xr_vd bs es gnd rppd w=1u l=30.6u b=0  $ 8k
-* the drive puts its ripple on vco. at the multiplier's base it was rectified and pulled vco's
-* mean 26 mV down at ff_cold. with the divider's 2.9k this cap rolls it off above 370 MHz.
-* 0.5 pF slowed the vco loop until a kick at the inter-stage tap rang down by 9 dB only
-Xc_bs bs gnd cap_cmim w=10u l=10u  $ 0.15 pF
-Xq_sw es vbo_a gnd gnd npn13G2 Nx=10 m=4  $ saturated, 30 mV at 3 mA
+
+* part rsil, so vco falls 80 mV from -40 to 85 C rather than 145 mV and the cb devices take no more
+* of the swing hot than cold
+Xr_vs1 vco vs1 gnd rsil w=0.5u l=22.5u b=0  $ 320 ohm at 27 C, three straight ones as the kit draws rsil
+Xr_vs2 vs1 vs2 gnd rsil w=0.5u l=22.5u b=0
+Xr_vs3 vs2 vs3 gnd rsil w=0.5u l=22.5u b=0
+Xr_vu vs3 bs gnd rppd w=1u l=6.15u b=0  $ 1.65k, 2.61k with the rsil
+Xr_vd bs es gnd rppd w=1u l=15.3u b=0  $ 4k, low so that the base current adds little to the output resistance
+
+* ripple filter at the multiplier's base
+* rectified there, vco's ripple pulled its mean down. 0.5 pF on a 2.9k divider slowed the vco loop
+* until a kick at the inter-stage tap rang down by 9 dB only
+Xc_bs bs gnd cap_cmim w=12.5u l=16u  $ 0.3 pF, 340 MHz with the divider
+
+* the base resistor keeps the saturated switch's charge off vbo_a. without it the transient solver
+* lost the switch at fast steps of vco
+Xq_sw es bsw gnd gnd npn13G2 Nx=10 m=5  $ 8 ohm in saturation
+Xr_bsw vbo_a bsw gnd rppd w=1u l=1.67u b=0  $ 500 ohm
 .ends

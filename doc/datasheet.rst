@@ -6,7 +6,9 @@ ranges set by a static pin. The specification's target is 14 dBm saturated from 
 available from a 100 ohm differential source. The rows pout_6g and pout_12g of the results table (output power at 6
 and at 12 GHz, +5 dBm drive, high range) hold the band edges to that target, and pout_7g5 and vce_peak_6g5 hold
 the band's interior where it comes closest: the output power at 7.5 GHz at ss_cold and the peak collector-emitter
-voltage at 6.5 GHz at ff_cold (design note Inside the band).
+voltage at 6.5 GHz at ff_cold (design note Inside the band). The row vce_peak_6g25_hot holds the peak
+collector-emitter voltage near the lower band edge at ff, 85 C and 0.5 nH of feed (design note Peak
+collector-emitter voltage at the lower band edge).
 
 The driver is an emitter-coupled npn13G2 pair on a tail current source, under a cascode with damped, decoupled
 bases. At the +5 dBm drive the pair is fully switched, so the differential current that it passes on is its tail
@@ -94,8 +96,8 @@ The output power is within 0.3 dB of its value at 40 ns about 12.8 ns after the 
 extracted output stage and bias), and the bias block's own HBTs then warm up with an 11 ns tail that moves the
 output power by 0.1 to 0.2 dB (design note Bias at enable, enable bench at tt on the schematic). The enable bench steps iref on at 1 ns with vcc and the
 +5 dBm drive present. It runs 45 ns at ff_cold for the row enable_vce_peak, 50 ns at ss_cold for the row
-enable_pout, where the warm-up of the bias block's HBTs lasts longest, and 45 ns from an open pin at ff, 85 C,
-2.1 V and 6 GHz for the row enable_vce_peak_hot.
+enable_pout, where the warm-up of the bias block's HBTs lasts longest, and 50 ns from an open pin at ff, 85 C,
+2.1 V and 6 GHz for the row enable_vce_peak_hot, where the whole amplifier warms from cold on the lower skirt.
 
 Power-up
 ~~~~~~~~
@@ -220,7 +222,7 @@ range switches, the block is built of HBTs, resistors and capacitors.
      - beta-helper mirror on a reference at 1:80 of segment B, held at ground in the low range
    * - vco
      - cascode bases of both segments, through 4 ohm (A) or 6 ohm (B) per half
-     - Vbe multiplier fed from vcc through 270 ohm, returned through a switch on vbo_a
+     - Vbe multiplier fed from vcc through 202 ohm, returned through a switch on vbo_a
 
 References
 ~~~~~~~~~~
@@ -243,13 +245,15 @@ capacitor between them, which keeps the supply's ring out of the driver's cascod
 Each output segment has a beta-helper mirror. Its reference HBT runs at the array's current density, from a feed
 sized for the segment's ratio with 10% added for the reference's self-heating, and its base returns to vbo through
 the ballast times the emitters that it stands for. A helper HBT drives vbo and carries a standing bleed. The
-quiescent current of each segment is set by iref through the mirror ratio. vco sits near 1.58 Vbe, 1.33 V at tt
-(operating point of the whole amplifier, extracted output stage and bias), which holds the common-emitter
-collectors near 0.5 V. Its level is set by the cascodes' peak collector-emitter voltage at the balun's lower edge at
-ff_cold, against the common-emitter devices' self-heating, which grows with it. A 0.15 pF capacitor at the
-multiplier's base keeps the drive's ripple on vco from being rectified there (design note Ripple rectified at the vco
-multiplier). The multiplier's standing current supplies the cascode base
-current under drive, and the multiplier sinks whatever the cascodes return.
+quiescent current of each segment is set by iref through the mirror ratio. vco sits at 1.65 Vbe at 27 C, 1.39 V at
+tt, which holds the common-emitter collectors near 0.55 V. Part of the multiplier's upper resistor is rsil, so vco
+falls 83 mV from -40 to 85 C at ff, where a multiplier on rppd alone fell 145 mV (operating points of the whole
+amplifier, extracted output stage and bias). Its level is set by the cascodes' peak collector-emitter voltage near
+the balun's lower edge at ff, against the common-emitter devices' self-heating, which grows with it. A 0.3 pF
+capacitor at the multiplier's base keeps the drive's ripple on vco from being rectified there (design note Ripple
+rectified at the vco multiplier). The multiplier's standing current, 2.7 mA at tt, supplies the cascode base current
+under drive, and the multiplier sinks whatever the cascodes return (design note Peak collector-emitter voltage at the
+lower band edge).
 
 Loops and headroom
 ~~~~~~~~~~~~~~~~~~
@@ -426,55 +430,55 @@ From ``make signoff``, at the corners that each row names. The output stage and 
    * - Small-signal gain, 6 to 12 GHz, high range
      - extracted
      - at least 15
-     - 15.345
+     - 15.341
      - dB
      - ss_hot
-     - 15.345
-     - 20.168
+     - 15.341
+     - 20.23
      - met
    * - Psat at 9 GHz, +5 dBm drive, high range
      - extracted
      - at least 14
-     - 16.267
+     - 16.274
      - dBm
      - ss_cold
-     - 16.267
-     - 19.215
+     - 16.274
+     - 19.086
      - met
    * - Psat at 9 GHz, +5 dBm drive, low range
      - extracted
      - at least 8
-     - 9.2146
+     - 9.2367
      - dBm
      - ss_cold
-     - 9.2146
-     - 13.361
+     - 9.2367
+     - 13.392
      - met
    * - PAE at 9 GHz, +5 dBm drive, high range
      - extracted
      - at least 15
-     - 26.555
+     - 26.395
      - %
      - ss_cold
-     - 26.555
-     - 34.329
+     - 26.395
+     - 33.128
      - met
    * - Stability mu above 1, 0.1 to 30 GHz, differential input, high range
      - extracted
      - at least 1
-     - 1.0217
+     - 1.0223
      - 
      - ss_cold
-     - 1.0217
+     - 1.0223
      - 1.0677
      - met
    * - Stability mu above 1, 0.1 to 30 GHz, common-mode input, high range
      - extracted
      - at least 1
-     - 1.0219
+     - 1.0225
      - 
      - ss_cold
-     - 1.0219
+     - 1.0225
      - 1.0677
      - met
    * - Stability mu above 1, 0.1 to 30 GHz, differential input, low range
@@ -498,65 +502,65 @@ From ``make signoff``, at the corners that each row names. The output stage and 
    * - Peak collector-emitter voltage of every output HBT, +5 dBm drive, high range
      - extracted
      - at most 3.5
-     - 2.8911
+     - 2.8014
      - V
      - ff_cold
-     - 2.3405
-     - 2.8911
+     - 2.3076
+     - 2.8014
      - met
    * - Peak collector-emitter voltage of every output HBT, +5 dBm drive, low range
      - extracted
      - at most 3.5
-     - 2.3385
+     - 2.3076
      - V
      - ff_cold
-     - 1.8543
-     - 2.3385
+     - 1.8154
+     - 2.3076
      - met
    * - Peak collector-emitter voltage of every output HBT with mismatch, +5 dBm drive, high range
      - extracted
      - at most 3.5
-     - 2.7944
+     - 2.7399
      - V
-     - tt sample 5
-     - 2.5672
-     - 2.7944
+     - tt sample 1
+     - 2.5798
+     - 2.7399
      - met
    * - DC power at 9 GHz, +5 dBm drive, high range
      - extracted
      - at most 200
-     - 197.14
+     - 198.75
      - mW
      - tt
-     - 197.14
-     - 197.14
+     - 198.75
+     - 198.75
      - met
    * - Whole PA from power-up, output power at 9 GHz, +5 dBm drive, high range, typical
      - extracted
      - at least 14
-     - 18.274
+     - 18.152
      - dBm
      - tt
-     - 18.274
-     - 18.274
+     - 18.152
+     - 18.152
      - met
    * - Whole PA from power-up, output power at 9 GHz, +5 dBm drive, high range
      - extracted
      - at least 14
-     - 16.268
+     - 16.276
      - dBm
      - ss_cold
-     - 16.268
-     - 19.215
+     - 16.276
+     - 19.087
      - met
    * - Behavioural model against the transistors, output power at the +5 dBm drive
      - model, fitted to extracted
      - at most 0.5
-     - 0.0414
+     - 0.0298
      - dB
      - tt
-     - 0.0107
-     - 0.0414
+     - 0.0125
+     - 0.0298
      - met
    * - Input reflection to 100 ohms differential, 6 to 12 GHz
      - extracted
@@ -570,38 +574,38 @@ From ``make signoff``, at the corners that each row names. The output stage and 
    * - Lower 3 dB edge of the small-signal gain
      - extracted
      - at most 5
-     - 9.411
+     - 9.461
      - GHz
      - ff_cold
-     - 9.033
-     - 9.411
+     - 9.081
+     - 9.461
      - missed (stretch)
    * - Upper 3 dB edge of the small-signal gain
      - extracted
      - at least 13
-     - 12.25
+     - 12.307
      - GHz
      - ss_hot
-     - 12.25
-     - 13.62
+     - 12.307
+     - 13.63
      - missed (stretch)
    * - Behavioural model's output power at the +5 dBm drive, 9 GHz, high range
      - model, fitted to extracted
      - at least 14
-     - 16.256
+     - 16.261
      - dBm
      - ss_cold
-     - 16.256
-     - 16.256
+     - 16.261
+     - 16.261
      - met
    * - Driver mean collector current at the +5 dBm drive over its quiescent current, high range
      - extracted
      - at most 1.5
-     - 0.9807
+     - 0.9806
      - 
      - tt
      - 0.9678
-     - 0.9807
+     - 0.9806
      - met
    * - Segment B base bias in the low range, driven
      - extracted
@@ -615,29 +619,29 @@ From ``make signoff``, at the corners that each row names. The output stage and 
    * - Ring-down after current kicks into the centre taps, collectors and cascode bases, high range
      - extracted
      - at most -6
-     - -35.42
+     - -34.87
      - dB
-     - ff_cold
-     - -47.42
-     - -35.42
+     - ss_hot
+     - -44.29
+     - -34.87
      - met
    * - Ring-down after current kicks into the centre taps, collectors and cascode bases, low range
      - extracted
      - at most -6
-     - -46.73
+     - -34.93
      - dB
-     - ff_cold
-     - -47.3
-     - -46.73
+     - tt
+     - -47.29
+     - -34.93
      - met
    * - Drain-source voltage left to the PMOS feeds of the output reference branches
      - extracted
      - at least 0.15
-     - 0.19664
+     - 0.19656
      - V
      - ss_cold
-     - 0.19664
-     - 0.4392
+     - 0.19656
+     - 0.43964
      - met
    * - Drain-source voltage left to the PMOS feed of the driver reference branch
      - extracted
@@ -646,178 +650,187 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - V
      - ss_cold
      - 1.0044
-     - 1.2168
+     - 1.2167
      - met
    * - Collector common mode over differential at 9 GHz, driven, high range
      - extracted
      - at most 0.05
-     - 0.0058
+     - 0.0057
      - 
      - ff_cold
-     - 0.0047
-     - 0.0058
+     - 0.0046
+     - 0.0057
      - met
    * - Largest excursion of the vco and vcd one-cycle mean under the +5 dBm drive, high range
      - extracted
      - at most 20
-     - 17.895
+     - 16.454
      - mV
-     - ff_cold
-     - 8.7604
-     - 17.895
+     - ss_hot
+     - 8.7842
+     - 16.454
      - met
    * - Peak collector-base voltage of every output HBT (the kit's vbc_max), +5 dBm drive, high range
      - extracted
      - at most 5.1
-     - 2.3214
+     - 2.2258
      - V
      - ff_cold
-     - 1.5662
-     - 2.3214
+     - 1.5253
+     - 2.2258
      - met
    * - Peak collector-base voltage of every output HBT (the kit's vbc_max), +5 dBm drive, low range
      - extracted
      - at most 5.1
-     - 1.5612
+     - 1.5303
      - V
      - ff_cold
-     - 1.0857
-     - 1.5612
+     - 1.1168
+     - 1.5303
      - met
    * - Driver stack headroom, the saturation edge at the bench temperature less the largest forward base-collector voltage of tail, pair and cascode, settled
      - extracted
      - at least 0.1
-     - 0.119
+     - 0.1192
      - V
      - ss_hot
-     - 0.119
-     - 0.2153
+     - 0.1192
+     - 0.2155
      - met
    * - Output power at 6 GHz, +5 dBm drive, high range
      - extracted
      - at least 14
-     - 15.681
+     - 16.024
      - dBm
      - ff_cold f0=6000000000.0 tstop=3.5e-08
-     - 15.681
-     - 15.681
+     - 16.024
+     - 16.024
      - met
    * - Output power at 12 GHz, +5 dBm drive, high range
      - extracted
      - at least 14
-     - 15.886
+     - 15.984
      - dBm
      - ss_cold f0=12000000000.0
-     - 15.886
-     - 15.886
+     - 15.984
+     - 15.984
      - met
    * - Peak collector-emitter voltage of every output HBT at 6 GHz, +5 dBm drive, high range
      - extracted
      - at most 3.5
-     - 3.0722
+     - 3.0597
      - V
      - ff_cold f0=6000000000.0 tstop=3.5e-08
-     - 3.0722
-     - 3.0722
+     - 3.0597
+     - 3.0597
      - met
    * - Peak collector-emitter voltage of every output HBT at 12 GHz, +5 dBm drive, high range
      - extracted
      - at most 3.5
-     - 2.8057
+     - 2.7422
      - V
      - ff_cold f0=12000000000.0
-     - 2.8057
-     - 2.8057
+     - 2.7422
+     - 2.7422
      - met
    * - Output power at 7.5 GHz, +5 dBm drive, high range
      - extracted
      - at least 14
-     - 14.406
+     - 14.405
      - dBm
      - ss_cold f0=7500000000.0
-     - 14.406
-     - 14.406
+     - 14.405
+     - 14.405
      - met
    * - Peak collector-emitter voltage of every output HBT at 6.5 GHz, +5 dBm drive, high range
      - extracted
      - at most 3.5
-     - 3.1763
+     - 3.1057
      - V
      - ff_cold f0=6500000000.0
-     - 3.1763
-     - 3.1763
+     - 3.1057
+     - 3.1057
+     - met
+   * - Peak collector-emitter voltage of every output HBT at 6.25 GHz, 85 C, 0.5 nH of supply feed, +5 dBm drive, high range
+     - extracted
+     - at most 3.5
+     - 3.3705
+     - V
+     - ff_cold f0=6250000000.0 lfeed=5e-10 temp=85
+     - 3.3705
+     - 3.3705
      - met
    * - Peak collector-emitter voltage of every output HBT with no supply feed inductance, +5 dBm drive, high range
      - extracted
      - at most 3.5
-     - 2.9164
+     - 2.8309
      - V
      - ff_cold lfeed=0
-     - 2.9164
-     - 2.9164
+     - 2.8309
+     - 2.8309
      - met
    * - Peak collector-emitter voltage of every output HBT with 0.5 nH of supply feed, +5 dBm drive, high range
      - extracted
      - at most 3.5
-     - 2.8862
+     - 2.8053
      - V
      - ff_cold lfeed=5e-10
-     - 2.8862
-     - 2.8862
+     - 2.8053
+     - 2.8053
      - met
    * - High range over low range output power at the +5 dBm drive
      - extracted
      - at least 4
-     - 5.8536
+     - 5.6946
      - dB
      - ff_cold
-     - 5.8536
-     - 5.8536
+     - 5.6946
+     - 5.6946
      - met
    * - Low-range DC power over high-range DC power at the +5 dBm drive
      - extracted
      - at most 0.6
-     - 0.5113
+     - 0.5146
      - 
      - tt
-     - 0.5113
-     - 0.5113
+     - 0.5146
+     - 0.5146
      - met
    * - Output power after enable by iref with the drive present, 9 GHz, high range
      - extracted
      - at least 14
-     - 16.279
+     - 16.287
      - dBm
      - ss_cold tstop=5e-08
-     - 16.279
-     - 16.279
+     - 16.287
+     - 16.287
      - met
    * - Peak collector-emitter voltage of every output HBT through enable by iref with the drive present
      - extracted
      - at most 3.5
-     - 2.9025
+     - 2.9446
      - V
      - ff_cold tstop=4.5e-08
-     - 2.9025
-     - 2.9025
+     - 2.9446
+     - 2.9446
      - met
    * - Peak collector-emitter voltage of every output HBT through enable by iref from an open pin with the drive present, 6 GHz, 85 C
      - extracted
      - at most 3.5
-     - 3.0613
+     - 3.026
      - V
-     - ff_cold f0=6000000000.0 rsink=1000000000.0 temp=85 tstop=4.5e-08
-     - 3.0613
-     - 3.0613
+     - ff_cold f0=6000000000.0 rsink=1000000000.0 temp=85 tstop=5e-08
+     - 3.026
+     - 3.026
      - met
    * - Collector common-mode impedance per side, 12 to 24 GHz, supply feed 0 to 0.5 nH
      - extracted
      - at most 5
-     - 4.5685
+     - 4.5806
      - ohm
      - ss_cold
-     - 4.109
-     - 4.5685
+     - 4.1032
+     - 4.5806
      - met
    * - Lowest resonance of the impedance into vcc with 0.5 nH of supply feed
      - extracted
@@ -831,20 +844,20 @@ From ``make signoff``, at the corners that each row names. The output stage and 
    * - Q of the lowest resonance into vcc with 0.5 nH of supply feed
      - extracted
      - at most 2
-     - 0.5368
+     - 0.5331
      - 
      - ss_hot
-     - 0.4525
-     - 0.5368
+     - 0.4482
+     - 0.5331
      - met
    * - Least phase margin of the bias loops, both ranges
      - extracted
      - at least 45
-     - 49.87
+     - 56.32
      - deg
      - ff_cold
-     - 49.87
-     - 70.38
+     - 56.32
+     - 72.95
      - met
 
 
@@ -863,157 +876,164 @@ Driven benches, each run of the same sign-off from its post (corner, then the fr
      - Settled
    * - lsig_hi
      - tt
-     - 18.2712
-     - 32.4645
-     - 197.1374
-     - 2.7304
+     - 18.1503
+     - 31.2735
+     - 198.7489
+     - 2.6293
      - yes
    * - lsig_hi
      - ss_hot
-     - 16.8450
-     - 27.0270
-     - 167.2354
-     - 2.4367
+     - 16.8351
+     - 26.7715
+     - 168.4232
+     - 2.3517
      - yes
    * - lsig_hi
      - ss_cold
-     - 16.2667
-     - 26.5555
-     - 147.5031
-     - 2.3405
+     - 16.2742
+     - 26.3945
+     - 148.6782
+     - 2.3076
      - yes
    * - lsig_hi
      - ss_cold f0=12000000000.0
-     - 15.8865
-     - 22.5592
-     - 157.9028
-     - 2.3781
+     - 15.9836
+     - 22.6621
+     - 161.0530
+     - 2.3433
      - yes
    * - lsig_hi
      - ss_cold f0=7500000000.0
-     - 14.4061
-     - 19.0102
-     - 128.4509
-     - 2.1644
+     - 14.4050
+     - 18.8084
+     - 129.7924
+     - 2.1269
      - yes
    * - lsig_hi
      - ff_cold
-     - 19.2145
-     - 34.3291
-     - 233.8876
-     - 2.8911
+     - 19.0857
+     - 33.1277
+     - 235.0123
+     - 2.8014
      - yes
    * - lsig_hi
      - ff_cold f0=12000000000.0
-     - 18.6408
-     - 24.7486
-     - 282.7016
-     - 2.8057
+     - 18.5495
+     - 23.7416
+     - 288.2831
+     - 2.7422
      - yes
    * - lsig_hi
      - ff_cold f0=6000000000.0 tstop=3.5e-08
-     - 15.6808
-     - 14.9840
-     - 225.7586
-     - 3.0722
+     - 16.0243
+     - 15.9343
+     - 231.3976
+     - 3.0597
+     - yes
+   * - lsig_hi
+     - ff_cold f0=6250000000.0 lfeed=5e-10 temp=85
+     - 19.6027
+     - 31.7168
+     - 277.7550
+     - 3.3705
      - yes
    * - lsig_hi
      - ff_cold f0=6500000000.0
-     - 19.5468
-     - 36.3311
-     - 239.2679
-     - 3.1763
+     - 19.4705
+     - 35.3361
+     - 241.5627
+     - 3.1057
      - yes
    * - lsig_hi
      - ff_cold lfeed=0
-     - 19.2136
-     - 34.3351
-     - 233.7995
-     - 2.9164
+     - 19.0855
+     - 33.1408
+     - 234.9079
+     - 2.8309
      - yes
    * - lsig_hi
      - ff_cold lfeed=5e-10
-     - 19.2142
-     - 34.3279
-     - 233.8819
-     - 2.8862
+     - 19.0859
+     - 33.1289
+     - 235.0113
+     - 2.8053
      - yes
    * - lsig_lo
      - tt
-     - 11.3186
-     - 10.3025
-     - 100.8037
-     - 2.0902
+     - 11.3714
+     - 10.3146
+     - 102.2914
+     - 2.0247
      - yes
    * - lsig_lo
      - ss_hot
-     - 9.7995
-     - 7.3458
-     - 86.9400
-     - 1.9021
+     - 9.8724
+     - 7.4530
+     - 87.8579
+     - 1.8154
      - yes
    * - lsig_lo
      - ss_cold
-     - 9.2146
-     - 6.8338
-     - 75.8497
-     - 1.8543
+     - 9.2367
+     - 6.8061
+     - 76.7822
+     - 1.8216
      - yes
    * - lsig_lo
      - ff_cold
-     - 13.3609
-     - 15.3290
-     - 120.8124
-     - 2.3385
+     - 13.3915
+     - 15.1783
+     - 123.0196
+     - 2.3076
      - yes
    * - powerup
      - tt
-     - 18.2736
-     - 32.4729
-     - 197.1976
-     - 2.7319
+     - 18.1520
+     - 31.2790
+     - 198.7959
+     - 2.6326
      - yes
    * - powerup
      - ss_hot
-     - 16.8466
-     - 27.0279
-     - 167.2980
-     - 2.4332
+     - 16.8366
+     - 26.7717
+     - 168.4818
+     - 2.3503
      - yes
    * - powerup
      - ss_cold
-     - 16.2676
-     - 26.5569
-     - 147.5276
-     - 2.3388
+     - 16.2757
+     - 26.3996
+     - 148.7055
+     - 2.3080
      - yes
    * - powerup
      - ff_cold
-     - 19.2155
-     - 34.3288
-     - 233.9460
-     - 2.8922
+     - 19.0866
+     - 33.1254
+     - 235.0765
+     - 2.8041
      - yes
    * - enable
      - ss_cold tstop=5e-08
-     - 16.2795
-     - 26.6022
-     - 147.7143
-     - 2.3196
+     - 16.2874
+     - 26.4426
+     - 148.8969
+     - 2.2905
      - yes
    * - enable
-     - ff_cold f0=6000000000.0 rsink=1000000000.0 temp=85 tstop=4.5e-08
-     - 15.9620
-     - 16.1721
-     - 224.4699
-     - 3.0613
+     - ff_cold f0=6000000000.0 rsink=1000000000.0 temp=85 tstop=5e-08
+     - 16.4857
+     - 17.8520
+     - 231.6786
+     - 3.0260
      - yes
    * - enable
      - ff_cold tstop=4.5e-08
-     - 19.2183
-     - 34.3060
-     - 234.2599
-     - 2.9025
+     - 19.0901
+     - 33.1064
+     - 235.4096
+     - 2.9446
      - yes
 
 
@@ -1035,49 +1055,49 @@ Model bench of the same sign-off at each corner: the transistors' and the model'
      - EVM 16-QAM (%)
      - ACPR 16-QAM (dB)
    * - tt
-     - 18.27
-     - 18.23
-     - 0.04
-     - 19.84
-     - 14.01
-     - 18.78
-     - -6.30
-     - 1.73
-     - 4.46
-     - -31.72
+     - 18.15
+     - 18.12
+     - 0.03
+     - 19.73
+     - 14.46
+     - 18.53
+     - -10.07
+     - 1.53
+     - 3.96
+     - -32.76
    * - ss_hot
      - 16.84
-     - 16.87
-     - 0.02
-     - 17.67
-     - 13.17
-     - 17.45
-     - -2.63
-     - 1.58
-     - 4.09
-     - -32.49
+     - 16.85
+     - 0.01
+     - 17.63
+     - 13.37
+     - 17.37
+     - -3.42
+     - 1.49
+     - 3.87
+     - -32.97
    * - ss_cold
      - 16.27
      - 16.26
      - 0.01
-     - 20.69
-     - 9.25
-     - 16.92
-     - 4.20
-     - 2.47
-     - 6.43
-     - -28.52
+     - 20.68
+     - 9.18
+     - 16.94
+     - 3.36
+     - 2.49
+     - 6.49
+     - -28.43
    * - ff_cold
-     - 19.21
-     - 19.23
-     - 0.02
-     - 22.72
-     - 17.62
-     - 19.25
-     - -37.45
-     - 1.71
-     - 4.26
-     - -32.07
+     - 19.09
+     - 19.10
+     - 0.01
+     - 22.68
+     - 17.56
+     - 19.11
+     - -38.26
+     - 1.77
+     - 4.41
+     - -31.77
 
 
 The drawn block's own rows, from signoff/pa_output.toml in the same run:
@@ -1098,20 +1118,20 @@ The drawn block's own rows, from signoff/pa_output.toml in the same run:
    * - Output stage with the lumped balun into 50 ohm, driven at 9 GHz as the driver drives it at the +5 dBm input, output power
      - extracted
      - at least 14
-     - 16.314
+     - 16.333
      - dBm
      - ss_cold
-     - 16.314
-     - 19.221
+     - 16.333
+     - 19.089
      - met
    * - Output stage with the lumped balun into 50 ohm, driven as above, peak collector-emitter voltage of every output HBT
      - extracted
      - at most 3.5
-     - 2.8881
+     - 2.7971
      - V
      - ff_cold
-     - 2.3418
-     - 2.8881
+     - 2.3138
+     - 2.7971
      - met
 
 
@@ -1133,11 +1153,11 @@ The drawn block's own rows, from signoff/pa_bias.toml in the same run:
    * - Drain-source voltage left to the PMOS feeds of the output reference branches, loaded by the output stage and driver
      - extracted
      - at least 0.15
-     - 0.19664
+     - 0.19656
      - V
      - ss_cold
-     - 0.19664
-     - 0.4392
+     - 0.19656
+     - 0.43964
      - met
 
 .. end of results

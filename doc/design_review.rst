@@ -158,7 +158,7 @@ Review of the first cut and of the revised plan
        divider hung on vcc and their Miller nodes slewed. vco sat 58 mV low at 20 ns and crept for 80 ns, which
        set the 60 ns run length.
      - medium
-     - No op-amp regulator is left. vco comes from a Vbe multiplier fed from vcc through 270 ohm with about 2.5
+     - No op-amp regulator is left. vco comes from a Vbe multiplier fed from vcc through 202 ohm with about 2.7
        mA standing current, which takes the cascode base current under drive. vcd is a filtered drop below vcc,
        two rppd with a cap_cmim between them, and vbd hangs a fixed drop below vcd on a sink that copies the sink
        reference.
@@ -331,3 +331,9 @@ Found during design
      - low
      - The row names 9 GHz, and the datasheet says so.
      - ``pdc_hi``
+   * - 31
+     - Peak Vce 3.507 V at ff, 85 C, 6.25 GHz and 0.5 nH of feed, and 3.539 V at 6.1 GHz and -40 C.
+     - medium
+     - vco part rsil and stiffer, balun series cap 395 fF (design note Peak collector-emitter voltage at the
+       lower band edge).
+     - ``vce_peak_6g25_hot``

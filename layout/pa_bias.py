@@ -219,7 +219,7 @@ def ptap(x1, x2, y, ch, taps):
 MOS_LEFT = 72.0
 EAST_PORTS = [("vbo_a", 0, 137.2, 87.25), ("vbo_b", 2, 138.0, 84.75), ("vco", 2, 138.8, 128.3)]
 TRUNKS = [
-    ("xa", 105.5, (0, 1, 2, 5)), ("xb", 123.5, (1, 2, 5)), ("vbo_a", 112.0, (0, 2)), ("vbo_a", 60.0, (0, 1)),
+    ("xa", 105.5, (0, 1, 2, 5)), ("xb", 123.5, (1, 2, 5)), ("vbo_a", 112.0, (0, 2)), ("bsw", 60.0, (0, 1)),
     ("es", 50.0, (1, 2)), ("vco", 89.5, (1, 2)), ("bs", 78.0, (0, 2)), ("ba", 118.0, (0, 2)), ("bb", 135.5, (1, 2)),
     ("iref", 62.9, (2, 6)), ("lo", 65.4, (2, 6)), ("vtd", 80.5, (2, 4, 5)), ("cb", 90.5, (3, 4, 5)),
     ("xr", 97.0, (4, 5)), ("vcd", 26.5, (2, 4)), ("vbd", 38.0, (2, 4)), ("vcc", 99.0, (1, 2)),
@@ -228,8 +228,8 @@ TRUNKS = [
 # floorplan, south to north: vco shunt and segment a, segment b, long resistors, sink and driver base
 # references, tail reference, hv MOS; every channel's tracks listed bottom up
 
-ch0 = Channel(["gnd", "vbo_a", "xa", "bs", "ba"])
-ch1 = Channel(["es", "vco", "vcc", "xa", "vbo_a", "xb", "bb", "gnd"])
+ch0 = Channel(["gnd", "vbo_a", "bsw", "xa", "bs", "ba"])
+ch1 = Channel(["es", "vco", "vcc", "xa", "bsw", "xb", "bb", "gnd"])
 ch2 = Channel(["es", "vcc", "xb", "vbo_b", "gnd", "xa", "iref", "lo", "vtd", "bs", "vco", "ba", "vbo_a", "bb",
                "za", "zb", "vcd", "vbd"])
 ch3 = Channel(["vf", "vg", "ecs", "ecd", "ebs", "gnd", "cb"])
@@ -254,18 +254,21 @@ oy = row1 + 2.0 + 3.33
 x = EAST - 1.0 - 5 * hbt_width(10) - hbt_width(1) - 5 * 1.0
 ptap(x - 1.0, EAST - 0.5, row1, ch0, [x - 0.4, EAST - 1.1])
 for _ in range(2):
-    x = hbt(x, oy, 10, "es", "vbo_a", "gnd", ch0, ch1, vias=3) + 1.0
+    x = hbt(x, oy, 10, "es", "bsw", "gnd", ch0, ch1, vias=3) + 1.0
 x = hbt(x, oy, 10, "vco", "bs", "es", ch0, ch1, e_up=True, vias=3) + 1.0
 for _ in range(2):
     x = hbt(x, oy, 10, "vcc", "xa", "vbo_a", ch0, ch1, vias=3) + 1.0
 hbt(x, oy, 1, "xa", "ba", "gnd", ch0, ch1)
 
+# the switch's base resistor, west of the row
+resistor("rppd", 5.0, row1 + 2.0, 1, 1.67, 0, ("vbo_a", ch0, "stub"), ("bsw", ch1, "stub"))
+
 # segment b, the reference at the east edge
 oy = row2 + 2.0 + 3.33
-x = EAST - 1.0 - 4 * hbt_width(10) - hbt_width(1) - 4 * 1.0
+x = EAST - 1.0 - 5 * hbt_width(10) - hbt_width(1) - 5 * 1.0
 ptap(x - 1.0, EAST - 0.5, row2, ch1, [x - 0.4, EAST - 1.1])
-for _ in range(2):
-    x = hbt(x, oy, 10, "es", "vbo_a", "gnd", ch1, ch2, vias=3) + 1.0
+for _ in range(3):
+    x = hbt(x, oy, 10, "es", "bsw", "gnd", ch1, ch2, vias=3) + 1.0
 for _ in range(2):
     x = hbt(x, oy, 10, "vcc", "xb", "vbo_b", ch1, ch2, e_up=True, vias=3) + 1.0
 hbt(x, oy, 1, "xb", "bb", "gnd", ch1, ch2)
@@ -284,14 +287,36 @@ x = resistor("rppd", x, top3 - 0.77, 1, 0.77, 0, ("gnd", ch2, "stub"), ("ecd", c
 x = resistor("rhigh", x, yb, 1, 26.82, 5, ("vcc", ch2, "stub"), ("iref", ch2, "stub")) + 1.5
 x = resistor("rhigh", x, yb, 1, 28.32, 5, ("lo", ch2, "stub"), ("gnd", ch2, "stub")) + 1.5
 x = resistor("rhigh", x, yb, 1, 26.685, 7, ("vtd", ch2, "stub"), ("gnd", ch2, "stub")) + 1.5
-x = resistor("rppd", x, yb, 1, 30.6, 0, ("bs", ch2, "stub"), ("es", ch2, "drop")) + 1.5
-x = resistor("rppd", x, yb, 1, 17.7, 0, ("vco", ch2, "stub"), ("bs", ch2, "drop")) + 1.5
-x = resistor("rppd", x, yb, 10, 10, 0, ("vcc", ch2, "stub"), ("vco", ch2, "drop")) + 1.5
+x = resistor("rppd", x, yb, 1, 15.3, 0, ("bs", ch2, "stub"), ("es", ch2, "drop")) + 1.5
+x += 2.5
+x = resistor("rppd", x, yb, 10, 7.5, 0, ("vcc", ch2, "stub"), ("vco", ch2, "drop")) + 1.5
 for side in "ab":
     x = resistor("rppd", x, yb, 1, 7.4, 0, ("z" + side, ch2, "stub"), ("gnd", ch2, "drop")) + 1.5
     x = resistor("rhigh", x, yb, 0.5, 28.13, 11, ("x" + side, ch2, "stub"), ("gnd", ch2, "stub")) + 1.5
     x = resistor("rppd", x, yb, 2, 11.8, 0, ("vbo_" + side, ch2, "stub"), ("gnd", ch2, "drop")) + 1.5
     x = resistor("rppd", x, yb, 1, 22.9, 0, ("b" + side, ch2, "stub"), ("vbo_" + side, ch2, "drop")) + 1.5
+
+# the vco multiplier's upper resistor at the west end: three straight rsil, for their +3100 ppm/K, and the
+# rppd part in series, their tops level with the row's top, joined by Metal2 bars beyond the heads
+x = 4.0
+y = top3 - 22.5
+heads = []
+for k in range(3):
+    place("rsil", {"w": "0.5u", "l": "22.5u"}, x, y)
+    heads.append((x + 0.25, y - 0.2, y + 22.5 + 0.2))  # rsil heads sit closer to the body than rppd's
+    x += 1.5
+place("rppd", {"w": "1u", "l": "6.15u", "b": "0"}, x, top3 - 6.15)
+heads.append((x + 0.5, top3 - 6.15 - 0.28, top3 + 0.28))
+for hx, lo, hi in heads:
+    for py in (lo, hi):
+        cut("Via1", hx, py)
+        box("Metal2", hx - 0.15, py - 0.15, hx + 0.15, py + 0.15)
+stub("vco", heads[0][0], heads[0][1], ch2)
+for (ax, alo, ahi), (bx, blo, bhi), at_top in [(heads[0], heads[1], True), (heads[1], heads[2], False),
+                                              (heads[2], heads[3], True)]:
+    py = ahi if at_top else alo
+    box("Metal2", ax - 0.15, py - 0.15, bx + 0.15, py + 0.15)
+stub("bs", heads[3][0], heads[3][1], ch2)
 
 # cascode base, sink and driver base references
 oy = row4 + 2.0 + 3.33
@@ -409,7 +434,7 @@ for x, y, size, upper, lower in CAPS:
 
 # the vco multiplier's base filter, east of the small caps, its plate down to bs in the channel below the
 # long resistors
-cap = mim(126.6, 81.4, 10, 10)
+cap = mim(126.6, 81.4, 12.5, 16)
 mim_top(cap, "south", "bs", 129.0, ch2)
 mim_bottom(cap, "north", "gnd", 128.0, ch4)
 

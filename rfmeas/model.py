@@ -21,6 +21,7 @@ import numpy
 
 # each fit has at least one point more than the five parameters
 LEAST_POINTS = 6
+LEAST_COMPRESSION_DB = 0.1
 
 
 class ModelError(ValueError):
@@ -135,6 +136,11 @@ def rapp_for(sharpness, r, amplitude):
 
 
 def fit_am_am(r, amplitude):
+    # with a flat gain the saturation is left to rounding, and a tiny positive 1 / a ** (2 p) would pass as a fit
+    gain_db = 20 * numpy.log10(amplitude / r)
+    if gain_db.max() - gain_db[-1] < LEAST_COMPRESSION_DB:
+        raise ModelError("the drive points show no compression")
+
     def error_db(sharpness):
         pair = rapp_for(sharpness, r, amplitude)
         if pair is None:

@@ -98,3 +98,10 @@ def test_points_without_compression_fail():
     drive = drive_w()
     with pytest.raises(model.ModelError):
         model.fit(drive, 100 * drive, numpy.zeros_like(drive))
+
+
+def test_points_compressed_by_hundredths_fail():
+    # saturated 40 dB above the largest point, the gain falls by under 0.01 dB
+    barely = model.Model(gain=10.0, saturation=100.0, sharpness=1.3, phase0=0.0, alpha=0.0, beta=0.0)
+    with pytest.raises(model.ModelError):
+        model.fit(*points(barely))

@@ -91,7 +91,7 @@ Mend
 4. Three levers that the first three attempts left alone, with the inter-stage and balun retuned around them.
 
    - The cascode bases: the CB devices carry the peak, and their collector-emitter voltage at the peak is the
-     collector's peak less vco plus a Vbe. The vco multiplier's upper resistor went from 3k to 4.6k, so vco is
+     collector's peak less vco plus a Vbe. The vco multiplier's upper resistor went from 3k to 4.6k, so vco became
      1.58 Vbe, 1.33 V at tt and 1.41 V at ff_cold (1.18 and 1.25 V before). In 10 ns scratch runs on the tree before
      the mend a vco 60 mV higher took the peak at 6.5 GHz and ff_cold from 3.574 to 3.43 V and raised 7.5 GHz at
      ss_cold by 0.09 dB.
@@ -144,3 +144,7 @@ output stage and bias, 25 ns runs):
 - The ff_cold run at 6 GHz moved 0.10 dB between the settling test's windows. At 35 ns (``--at tstop=35e-9``) it
   gives 15.68 dBm and 3.07 V, the figures of pout_6g and vce_peak_6g. tt at 6 GHz, which ``make band`` runs,
   gives 17.89 dBm at 35 ns and moved 0.063 dB at 25 ns.
+
+The cascode base level, the vco multiplier's feed and the balun's series cap (395 fF) changed again for the lower
+band edge at 85 C (design note Peak collector-emitter voltage at the lower band edge). ``signoff run
+signoff/pa.toml`` now gives 14.405 dBm at 7.5 GHz and ss_cold and 3.106 V at 6.5 GHz and ff_cold.

@@ -27,5 +27,7 @@ none        27.7           not run       -46.7 dB
 ==========  =============  ============  ==========================================
 
 A larger cap slows the vco loop, so a kick rings down more slowly and the burst's start pulls vco further. 0.15 pF
-(10 um square) was drawn. In ``signoff run signoff/pa.toml`` it gives 17.9 mV at ff_cold, kick_hi -35.4 dB and a
-loop margin of 49.9 degrees.
+(10 um square) was drawn first, with 17.9 mV at ff_cold, kick_hi -35.4 dB and a loop margin of 49.9 degrees. The
+divider has since been halved (design note Peak collector-emitter voltage at the lower band edge), and the drawn cap
+is 0.3 pF (12.5 by 16 um), which keeps the corner near 340 MHz. ``signoff run signoff/pa.toml`` gives 16.5 mV at
+ss_hot, kick_hi -34.9 dB and a loop margin of 56.3 degrees.

@@ -15,9 +15,10 @@ The vco reference was then set to 1.15 V at tt, by the divider ratio of both reg
 at the troughs, and the same 45 ns run settled to 0.05 dB with 16.9 dBm, 177 mW and 25.5% PAE (schematic,
 scratch copy of the lsig_hi deck at tt).
 
-The Vbe multiplier that now sets vco holds it at 1.33 V at tt (1.58 Vbe, operating point of the whole amplifier,
-extracted output stage and bias), raised from 1.18 V to bring the cascodes'
-peak collector-emitter voltage under 3.5 V inside the band at ff_cold (design note Inside the band). The cascodes
-saturate harder at the troughs there. The ripple that this puts on vco, and the common-emitter devices' larger
-self-heating, are recorded in that note.
+The Vbe multiplier that now sets vco holds it at 1.39 V at tt (1.65 Vbe at 27 C, operating point of the whole
+amplifier, extracted output stage and bias). It was raised from 1.18 V to bring the cascodes' peak collector-emitter
+voltage under 3.5 V inside the band at ff_cold (design note Inside the band), and part of its upper resistor is rsil,
+so that it holds the same peak near the lower band edge at 85 C (design note Peak collector-emitter voltage at the
+lower band edge). The cascodes saturate harder at the troughs there. The ripple that this puts on vco, and the
+common-emitter devices' larger self-heating, are recorded in those notes.
 

@@ -1,7 +1,7 @@
 Floorplan of the drawn bias block
 =================================
 
-The bias block is drawn from the kit's PCells in a cell of 141 by 137.04 um (19,323 um2). Its devices stand in
+The bias block is drawn from the kit's PCells in a cell of 141 by 137.74 um (19,421 um2). Its devices stand in
 six rows, from south to north: the vco shunt with segment a's helpers and reference, segment b's helpers and
 reference, the long resistors, the sink, cascode base and driver base references, the tail reference, and the
 hv MOS. The reference HBTs of both segments are the easternmost devices of their rows, on the edge that abuts
@@ -10,7 +10,9 @@ pa_output.
 The iref feeds share one gate line and stand side by side in one NWell, with the range select device at their
 west end and the two range switches east of the NWell. The tail reference's replica, qb and qa stand side by side
 in that order. The rhigh resistors are folded, with both ends at the south, and the MIM capacitors lie over the
-circuit on Metal5 and TopMetal1. Every substrate tie is on gnd.
+circuit on Metal5 and TopMetal1. The kit draws rsil straight only, so the vco multiplier's three rsil stand at the
+west end of the long resistor row beside their rppd, joined by Metal2 bars beyond their heads, and the switch's
+base resistor stands west of the first row. Every substrate tie is on gnd.
 
 Each pin reaches a channel between the rows through a Metal2 stub, every net has its own Metal3 track in a
 channel, and Metal4 trunks join a net's tracks across the rows. gnd and vcc have 0.8 um tracks and trunks along
@@ -25,11 +27,11 @@ pins.
 =====  =====  ======  =============
 Port   Edge   Layer   Position (um)
 =====  =====  ======  =============
-vcc    west   Metal3  y = 113.14
-gnd    west   Metal3  y = 114.34
-vtd    west   Metal3  y = 98.88
-vbd    west   Metal3  y = 93.68
-vcd    west   Metal3  y = 94.38
+vcc    west   Metal3  y = 113.84
+gnd    west   Metal3  y = 115.04
+vtd    west   Metal3  y = 99.58
+vbd    west   Metal3  y = 94.38
+vcd    west   Metal3  y = 95.08
 iref   north  Metal2  x = 61.9
 hi     north  Metal2  x = 70.2
 vbo_a  east   Metal3  y = 87.25

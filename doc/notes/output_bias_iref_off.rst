@@ -11,11 +11,11 @@ bench with iref at zero (scratch copy, tt) showed where it went:
   the 250k pull-up, so each feed leaks a few pA. The helper loop then settles where the reference HBT sinks that
   leakage, near 0.4 V on vbo_a and vbo_b, and the bleeds carry 0.25 mA each.
 
-The multiplier's shunt and its divider now return to ground through a saturated HBT (Nx=10, m=4) whose base
-sits on vbo_a. With the bias off, nothing sinks current from vco, so vco rests at vcc and the 270 ohm carries
-nothing. A high cascode base is the safe state while the bases come up, because the common-emitter collectors
-then sit high and the cascodes see less voltage. When the bias is up, the switch drops about 30 mV at 3 mA,
-and the upper divider resistor is 3k instead of 3.3k to keep vco where it was. A 1 Meg rhigh from each
+The multiplier's shunt and its divider now return to ground through a saturated HBT (Nx=10, m=5) whose base
+sits on vbo_a through 500 ohm. With the bias off, nothing sinks current from vco, so vco rests at vcc and the feed
+resistor carries nothing. A high cascode base is the safe state while the bases come up, because the common-emitter collectors
+then sit high and the cascodes see less voltage. When the bias is up, the switch drops 30 to 45 mV at 2 to 4 mA,
+and the multiplier's ratio was set with that drop in place. A 1 Meg rhigh from each
 reference collector (xa, xb) to ground takes the feed's leakage, so the helpers stay off. At nominal it takes
 about 1.6 uA of the 165 uA feed.
 

@@ -18,13 +18,14 @@ coupling caps is 0.6 ns (4 pF) and 0.55 ns (2.7 pF). The ballasts also set the b
 self-heating moves its current by a few percent; no emitter ballast is used (see Output power drift from
 self-heating).
 
-vco comes from a Vbe multiplier (4.6k over 8k on an Nx=10 shunt) fed from vcc through 270 ohm. It sits at about
-1.58 Vbe, so the common-emitter collectors stay near 0.5 V. The upper resistor was 3k (1.4 Vbe, 0.37 V) until the
-mend of design note Inside the band. A follower cannot serve here,
+vco comes from a Vbe multiplier on an Nx=10 shunt, fed from vcc through 202 ohm. Its upper resistor is 962 ohm of
+rsil in series with 1.65k of rppd, over 4k, so vco sits at 1.65 Vbe at 27 C and the common-emitter collectors stay
+near 0.55 V. The upper resistor was 3k (1.4 Vbe, 0.37 V) until the mend of design note Inside the band, and 4.6k over
+8k until design note Peak collector-emitter voltage at the lower band edge. A follower cannot serve here,
 because its base would sit one Vbe above vco, at 2.0 to 2.2 V, above the 1.9 V supply. The shunt sinks whatever
 the cascodes return and sources up to its standing current. The shunt and its divider return to ground through
-an Nx=10, m=4 HBT whose base is vbo_a, saturated at about 30 mV while the bias is up. With iref at zero the
-switch is off, nothing flows in the 270 ohm, and vco rests at vcc (see Output bias with iref at zero).
+an Nx=10, m=5 HBT whose base sits on vbo_a through 500 ohm, saturated at 30 to 45 mV while the bias is up. With
+iref at zero the switch is off, nothing flows in the feed, and vco rests at vcc (see Output bias with iref at zero).
 
 In the low range ``lo`` (from the shared inverter in ``pa_bias``) drives an NMOS that pulls segment B's helper
 base to ground. The reference and the helper then carry nothing, the feed's 165 uA goes into the pull-down, and
@@ -62,10 +63,10 @@ both ranges, ``signoff sim signoff/pa.toml loops``). The phase margin is the sma
 =============================  ==============================  ==========  ======  ======  =======  =======
 Loop                           Break point                     Ranges      tt      ss_hot  ss_cold  ff_cold
 =============================  ==============================  ==========  ======  ======  =======  =======
-Segment A helper               Xr_ba, terminal at ba           both        77      86      77       67
-Segment B helper               Xr_bb, terminal at bb           high        79      86      80       73
-vco multiplier                 Xr_vu, terminal at bs           both        85      90      83       81
+Segment A helper               Xr_ba, terminal at ba           both        65      74      67       56
+Segment B helper               Xr_bb, terminal at bb           high        65      73      66       58
+vco multiplier                 Xr_vu, terminal at bs           both        66      76      64       60
 =============================  ==============================  ==========  ======  ======  =======  =======
 
-The helpers cross over between 1.1 and 3.5 GHz, the multiplier between 0.29 and 0.63 GHz. The supply
+The helpers cross over between 0.9 and 2.6 GHz, the multiplier between 0.18 and 0.40 GHz. The supply
 common-mode loop (see the note on the supply loop) is broken at the inter-stage network's vcc pin.

@@ -45,5 +45,7 @@ more and the cold corners drive harder. Off the saturated plateau the drift then
 at ff_cold, on the band's lower skirt, and 0.052 dB in the low range at ff_cold (``signoff run signoff/pa.toml``
 on a copy). Those runs are longer, with the same windows 16.5 ns apart: the rows at 6 GHz at ff_cold (pout_6g,
 vce_peak_6g) run 35 ns, where the same scratch run drifts 0.015 dB, and the lsig_lo and range benches run 30 ns. The
-settling bound itself is unchanged.
+enable run from an open pin at ff, 85 C and 6 GHz (row enable_vce_peak_hot) drifted -0.063 dB over the last 16.5 ns
+of 45 ns once vco was raised hot, since the whole amplifier warms from cold after enable, and it runs 50 ns (design
+note Peak collector-emitter voltage at the lower band edge). The settling bound itself is unchanged.
 
