@@ -89,8 +89,8 @@ Xr_xb xb gnd gnd rhigh w=0.5u l=28.13u b=11
 * ff and by the ce devices' self-heating. the multiplier returns through a switch on segment a's base
 * bias, so with iref at zero vco rests at vcc, where the cascodes are safe while the bases come up.
 * the cascodes saturate at the collectors' troughs at the lower band edge and draw their base current
-* from the shunt's standing current. 202 ohm keeps the shunt conducting there at ff, where 246 ohm
-* let vco sag 70 to 90 mV at the burst's start
+* from the shunt's standing current. 202 ohm keeps the shunt conducting there at ff, where 270 and 246 ohm
+* let vco sag 70 to 95 mV at the burst's start
 Xr_vf vcc vco gnd rppd w=10u l=7.5u b=0  $ 202 ohm, 2.7 mA at tt
 Xq_vs vco bs es gnd npn13G2 Nx=10
 
@@ -109,6 +109,6 @@ Xc_bs bs gnd cap_cmim w=12.5u l=16u  $ 0.3 pF, 340 MHz with the divider
 
 * the base resistor keeps the saturated switch's charge off vbo_a. without it the transient solver
 * lost the switch at fast steps of vco
-Xq_sw es bsw gnd gnd npn13G2 Nx=10 m=5  $ 8 ohm in saturation
+Xq_sw es bsw gnd gnd npn13G2 Nx=10 m=5  $ about 9 ohm in saturation
 Xr_bsw vbo_a bsw gnd rppd w=1u l=1.67u b=0  $ 500 ohm
 .ends

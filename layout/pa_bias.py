@@ -288,7 +288,7 @@ x = resistor("rhigh", x, yb, 1, 26.82, 5, ("vcc", ch2, "stub"), ("iref", ch2, "s
 x = resistor("rhigh", x, yb, 1, 28.32, 5, ("lo", ch2, "stub"), ("gnd", ch2, "stub")) + 1.5
 x = resistor("rhigh", x, yb, 1, 26.685, 7, ("vtd", ch2, "stub"), ("gnd", ch2, "stub")) + 1.5
 x = resistor("rppd", x, yb, 1, 15.3, 0, ("bs", ch2, "stub"), ("es", ch2, "drop")) + 1.5
-x += 2.5
+x += 2.5  # left open, so the drops east of here keep clear of the trunks
 x = resistor("rppd", x, yb, 10, 7.5, 0, ("vcc", ch2, "stub"), ("vco", ch2, "drop")) + 1.5
 for side in "ab":
     x = resistor("rppd", x, yb, 1, 7.4, 0, ("z" + side, ch2, "stub"), ("gnd", ch2, "drop")) + 1.5
@@ -301,7 +301,7 @@ for side in "ab":
 x = 4.0
 y = top3 - 22.5
 heads = []
-for k in range(3):
+for _ in range(3):
     place("rsil", {"w": "0.5u", "l": "22.5u"}, x, y)
     heads.append((x + 0.25, y - 0.2, y + 22.5 + 0.2))  # rsil heads sit closer to the body than rppd's
     x += 1.5

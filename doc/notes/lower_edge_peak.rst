@@ -41,17 +41,17 @@ the DC power and bias_excursion_hi, and 7.5 GHz at ss_cold.
 1. A temperature slope on vco. The multiplier's upper resistor became 962 ohm of rsil in series with 1.65k of
    rppd over 4k, so vco falls 80 mV from -40 to 85 C. The divider was halved, with the base filter doubled to
    0.3 pF for the same corner, and the switch went from m=4 to m=5, both to lower the multiplier's output
-   resistance. The feed went to 246 ohm. The row gave 3.444 V, but the sweep gave
-   3.520 V at 6.1 GHz and -40 C and 3.509 V at 85 C, both with no feed. Steeper slopes on the first divider (2.2k and 2.8k of
-   rsil) took bias_excursion_hi at tt to 20.8 and 23.6 mV, against 20 mV, because the cascodes' saturation
-   current grows with vco.
-2. Other levers on the tree of attempt 1:
+   resistance. The feed went to 246 ohm. The row gave 3.444 V, but the sweep gave 3.520 V at 6.1 GHz and -40 C
+   and 3.509 V at 85 C, both with no feed. Steeper slopes on the first divider (2.2k and 2.8k of rsil) took
+   bias_excursion_hi at tt to 20.8 and 23.6 mV, against 20 mV, because the cascodes' saturation current grows
+   with vco.
+2. Other levers on the tree of attempt 1, or of a steeper slope of it:
 
    - an ideal 10 pF from vco to ground gave 3.49 V at 6.1 GHz and -40 C but 3.55 V at 6.25 GHz and 85 C. It
      takes away vco's ripple at the second harmonic, which lowers the collector's peak by 0.1 V, so the decaps
      on vco stay as they are;
    - the cascode base resistors doubled to 8 and 12 ohm gave 3.33 V at the row, with 201.1 mW of DC power at tt
-     and 21.1 mV of bias_excursion_hi at ss_hot;
+     and 21.1 mV of bias_excursion_hi at ss_hot. At 5 and 7.5 ohm they moved neither point at 6.1 GHz;
    - the inter-stage series caps at 0.53 pF moved the step in output to 6.1 GHz, where the runs then crept for
      over 15 ns and did not settle;
    - the balun's series cap at 400 fF gave 3.43 V at 6.1 GHz and 85 C, but 14.29 dBm at 7.5 GHz and ss_cold,
