@@ -21,7 +21,8 @@ Cause
 -----
 
 - The CB devices' collector-emitter voltage at the collector's peak is that peak less vco plus a Vbe. vco was
-  1.58 Vbe, so it fell 145 mV from -40 to 85 C at the operating point (1.41 to 1.26 V at ff), and hot the
+  1.58 Vbe, so it fell 145 mV from -40 to 85 C (1.41 to 1.26 V at ff, operating point of the whole amplifier,
+  extracted output stage and bias), and hot the
   cascodes took more of the same collector swing.
 - At the lower band edge at ff the collectors bottom out at 0.2 to 0.35 V, and the CB devices saturate at the
   troughs. Their base current came out of the vco shunt's standing current, 3.3 mA at ff and 85 C with the 270
@@ -77,8 +78,8 @@ Result
 
 ``signoff run signoff/pa.toml`` (extracted output stage and bias) gives 3.3705 V at the row, 198.75 mW of DC
 power at tt, 16.45 mV of bias_excursion_hi at ss_hot and 14.405 dBm at 7.5 GHz and ss_cold. From the operating
-point, the multiplier's output resistance is 20 to 47 ohm over the sign-off corners, against 24 to 54 ohm
-before.
+point of the whole amplifier (extracted output stage and bias, 1 mA stepped into vco), the multiplier's output
+resistance is 20 to 47 ohm over the sign-off corners, against 24 to 54 ohm before.
 
 The sweep above on the final tree gives at most 3.4669 V, at 6.1 GHz and -40 C with no feed, and 3.4449 V at 6.1
 GHz and 85 C. Every run of it settled. Runs of 35 ns at 6.05 and 6.15 GHz with the same corners and feeds give at

@@ -57,8 +57,8 @@ Bias loops
 ----------
 
 Each loop is broken at one terminal of a resistor for a Tian probe: a 0 V source between the terminal and its
-node and a current source into the terminal side (loop gain from the operating point, schematic, every corner,
-both ranges, ``signoff sim signoff/pa.toml loops``). The phase margin is the smallest over the ranges.
+node and a current source into the terminal side (loop gain from the operating point, extracted output stage and
+bias, every corner, both ranges, loops bench of ``signoff run signoff/pa.toml``). The phase margin is the smallest over the ranges.
 
 =============================  ==============================  ==========  ======  ======  =======  =======
 Loop                           Break point                     Ranges      tt      ss_hot  ss_cold  ff_cold
