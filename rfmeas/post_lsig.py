@@ -28,6 +28,8 @@ def arguments(argv=None):
     parser.add_argument("--low-range", action="store_true")
     parser.add_argument("--no-quiescent", action="store_true", help="the bias is off before the drive starts (enable)")
     parser.add_argument("--temperature", type=float, default=os.environ.get("SIGNOFF_TEMP"), help="degrees C")
+    parser.add_argument("--stress-only", action="store_true",
+                        help="only the peak stresses over the whole run, which may end before it settles")
     return parser.parse_args(argv)
 
 
@@ -85,12 +87,8 @@ def figures(table, options):
         ("pdc_mw", dc_w * 1e3),
         ("pae_pct", transient.pae_pct(output_w, transient.available_w(options.drive_dbm), dc_w)),
     ]
-    worst = {}
-    for kind in ("vce", "vcb"):
-        stress = group(table, f"{kind}_")
-        peak, worst[kind] = transient.peak(stress)
-        values.append((f"{kind}_peak_v", peak))
-        values += [(f"{name}_v", float(numpy.max(stress[name]))) for name in sorted(stress)]
+    stress, worst = stresses(table)
+    values += stress
 
     collector_p, collector_n = trace(table, "col_p"), trace(table, "col_n")
     common = transient.harmonic(time, (collector_p + collector_n) / 2, frequency)
@@ -128,7 +126,24 @@ def driver(table, time, drive_start, start, stop):
     return [("drv_quiescent_ma", quiescent * 1e3), ("drv_mean_ratio", driven / quiescent)]
 
 
+def stresses(table):
+    """Peak collector-emitter and collector-base voltage of every output HBT over the whole run, and the worst devices."""
+    values, worst = [], {}
+    for kind in ("vce", "vcb"):
+        stress = group(table, f"{kind}_")
+        peak, worst[kind] = transient.peak(stress)
+        values.append((f"{kind}_peak_v", peak))
+        values += [(f"{name}_v", float(numpy.max(stress[name]))) for name in sorted(stress)]
+    return values, worst
+
+
 def report(table, options):
+    if options.stress_only:
+        values, worst = stresses(table)
+        for name, value in values:
+            print(f"{name} = {value:.4f}")
+        print(f"worst vce in {worst['vce']}, worst vcb in {worst['vcb']}")
+        return
     values, worst, drifts = figures(table, options)
     for name, value in values:
         print(f"{name} = {value:.4f}")

@@ -45,9 +45,9 @@ def record(stop=STOP, drive_start=0.0):
     }
 
 
-def options(low=False, no_quiescent=False, temperature=27.0):
+def options(low=False, no_quiescent=False, temperature=27.0, stress_only=False):
     return argparse.Namespace(drive_dbm=5.0, lag=16.5e-9, load=50.0, low_range=low, no_quiescent=no_quiescent,
-                              temperature=temperature)
+                              temperature=temperature, stress_only=stress_only)
 
 
 def printed(capsys):
@@ -161,3 +161,33 @@ def test_saturation_edge_follows_temperature(capsys):
 def test_missing_temperature_fails():
     with pytest.raises(TableError):
         post_lsig.report(record(), options(temperature=None))
+
+
+def test_stress_only_takes_the_peaks_of_a_short_run(capsys):
+    table = record(stop=3e-9)
+    table["vce_cb_an"] = numpy.where(table["time"] > 2.5e-9, 3.55, table["vce_cb_an"])
+    post_lsig.report(table, options(stress_only=True))
+    values = printed(capsys)
+    assert values["vce_peak_v"] == pytest.approx(3.55)
+    assert values["vce_cb_ap_v"] == pytest.approx(3.0, abs=1e-3)
+    assert values["vcb_peak_v"] == pytest.approx(2.4, abs=1e-3)
+    assert "pout_dbm" not in values
+
+
+def test_stress_only_worst_device_in_either_order(capsys):
+    for high, low in (("vce_cb_ap", "vce_cb_an"), ("vce_cb_an", "vce_cb_ap")):
+        table = record(stop=3e-9)
+        table[high], table[low] = numpy.full_like(table["time"], 3.2), numpy.full_like(table["time"], 2.1)
+        post_lsig.report(table, options(stress_only=True))
+        output = capsys.readouterr().out
+        assert f"worst vce in {high}," in output
+        assert "vce_peak_v = 3.2000" in output
+
+
+@pytest.mark.parametrize("prefix", ["vce_", "vcb_"])
+def test_stress_only_without_a_stress_column_fails(prefix):
+    table = record(stop=3e-9)
+    for name in [name for name in table if name.startswith(prefix)]:
+        del table[name]
+    with pytest.raises(TableError):
+        post_lsig.report(table, options(stress_only=True))

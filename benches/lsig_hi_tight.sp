@@ -1,0 +1,11 @@
+PA at 6.1 GHz and +5 dBm drive, high range, solved at a tight truncation-error tolerance
+
+* near the lower band edge at ff_cold the cascodes saturate at the collectors' troughs, and the output steps up
+* some cycles after the burst starts. trtol 30 resolves the saturated junctions' charge poorly there and reads
+* the peak collector-emitter voltage low (design note Transient step control). this line follows the sign-off's
+* options, so it sets trtol for this deck alone
+.option trtol=0.1
+.include lsig.inc
+* the step and its first overshoot fall within 3 ns of the burst's start
+.param tstop=8n
+.end
