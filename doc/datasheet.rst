@@ -8,7 +8,9 @@ and at 12 GHz, +5 dBm drive, high range) hold the band edges to that target, and
 the band's interior where it comes closest: the output power at 7.5 GHz at ss_cold and the peak collector-emitter
 voltage at 6.5 GHz at ff_cold (design note Inside the band). The row vce_peak_6g25_hot holds the peak
 collector-emitter voltage near the lower band edge at ff, 85 C and 0.5 nH of feed (design note Peak
-collector-emitter voltage at the lower band edge).
+collector-emitter voltage at the lower band edge). The row vce_peak_6g1_tight, the same voltage at 6.1 GHz at
+ff_cold with no feed, solved at trtol 0.1, is not met: 3.5655 V against at most 3.5 (design note Output step near
+the lower band edge at ff_cold).
 
 The driver is an emitter-coupled npn13G2 pair on a tail current source, under a cascode with damped, decoupled
 bases. At the +5 dBm drive the pair is fully switched, so the differential current that it passes on is its tail
@@ -253,7 +255,8 @@ the balun's lower edge at ff, against the common-emitter devices' self-heating, 
 capacitor at the multiplier's base keeps the drive's ripple on vco from being rectified there (design note Ripple
 rectified at the vco multiplier). The multiplier's standing current, 2.7 mA at tt, supplies the cascode base current
 under drive, and the multiplier sinks whatever the cascodes return (design note Peak collector-emitter voltage at the
-lower band edge).
+lower band edge). It cannot source more: at ff_cold from about 6.05 GHz up the saturated cascodes draw about 5 mA
+out of vco, which then falls by 160 mV (design note Output step near the lower band edge at ff_cold).
 
 Loops and headroom
 ~~~~~~~~~~~~~~~~~~
@@ -760,6 +763,15 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 3.3705
      - 3.3705
      - met
+   * - Peak collector-emitter voltage of every output HBT at 6.1 GHz, no supply feed inductance, +5 dBm drive, high range, at a tight step tolerance
+     - extracted
+     - at most 3.5
+     - 3.5655
+     - V
+     - ff_cold f0=6100000000.0 lfeed=0
+     - 3.5655
+     - 3.5655
+     - missed
    * - Peak collector-emitter voltage of every output HBT with no supply feed inductance, +5 dBm drive, high range
      - extracted
      - at most 3.5

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reading and hand calculation against
 findings 1 to 9 come from that review. The first cut, with every block as transistors, was then read and
 simulated, with the project's benches and with separate decks that drove the top cell at other frequencies,
 drives, envelopes and supply feeds. Findings 10 to 20 come from the first cut, and findings 21 to 24 from a
-reading of the revised plan against the specification. Findings 25 to 30 arose during design work.
+reading of the revised plan against the specification. Findings 25 to 32 arose during design work.
 
 Each fault is described as it was found, with the figures of the design it was found in. The last column names
 the rows of ``signoff/pa.toml``, the specification's limits included, and the tests that cover it now. A row
@@ -337,3 +337,9 @@ Found during design
      - vco part rsil and stiffer, balun series cap 395 fF (design note Peak collector-emitter voltage at the
        lower band edge).
      - ``vce_peak_6g25_hot``
+   * - 32
+     - Peak Vce 3.5655 V at ff_cold, 6.1 GHz, no feed, solved at trtol 0.1; trtol 30 read 3.4669 V.
+     - medium
+     - None yet: vco's shunt cannot source the saturated cascodes' base current; three attempts failed (design
+       note Output step near the lower band edge at ff_cold).
+     - ``vce_peak_6g1_tight``, in ``signoff/pending``

@@ -4,7 +4,9 @@ Transient step control
 The driven transients run with ``reltol=1e-4``, ``method=trap`` and ``trtol=30``. trtol scales the truncation
 error that a step may carry before it is rejected. At the default of 7 a 25 ns lsig run takes about 1460 steps a
 ns, 27% of them rejected, far more than the 2 ps maximum step asks for. At 30 it takes 40% fewer steps and
-Newton iterations, and the driven figures move by at most 0.01 dB and 5 mV.
+Newton iterations, and the driven figures move by at most 0.01 dB and 5 mV at 9 GHz, tt and ff_cold (below).
+That bound does not hold near the lower band edge at ff_cold, where the cascodes saturate at the collectors'
+troughs (section Near the lower band edge), and the row vce_peak_6g1_tight runs its own bench at trtol 0.1.
 
 Failure that led to it
 ----------------------
@@ -161,3 +163,16 @@ and tallied 43.8, 0.9 and 4.7 CPU minutes, 49.4 in all, with the model bench at 
 transients took 95 s (lsig_hi at 12 GHz and ff_cold), 94 s (enable over 50 ns at ss_cold) and 90 s (enable at
 ff_cold), so the budget of a driven transient is not held in every run, and signoff/pending lists it.
 
+
+Near the lower band edge
+------------------------
+
+At ff_cold from about 6.05 GHz up the amplifier has two driven states, and the saturated junctions' charge moves
+within a small part of each cycle (design note Output step near the lower band edge at ff_cold). There the
+tolerance moves the figures well beyond the bound above. lsig_hi at 6.1 GHz with no feed, as plain ngspice with
+only trtol changed (extracted output stage and bias, 25 ns): 3.4669 V and 19.38 dBm at trtol 30, 3.5443 V and
+19.70 dBm at 1, 3.5566 V and 19.71 dBm at 0.3, 3.5655 V and 19.62 dBm at 0.1. At 0.05 and 0.033 the output had not
+stepped up within 25 ns, and the peaks read 3.4713 and 3.3794 V. The same runs took 29, 104, 143, 234, 659 and 948
+s of CPU, two to six runs at once on the 8-core machine. The bench lsig_hi_tight sets trtol 0.1 in its deck and
+runs 8 ns, about 80 s. Its figure is not converged in the tolerance, since no tolerance from 0.3 to 0.033 gives
+the same state at that point.

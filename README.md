@@ -7,7 +7,9 @@ the results table (output power at 6 and at 12 GHz, +5 dBm drive, high range) ho
 and pout_7g5 and vce_peak_6g5 hold the band's interior where it comes closest: the output power at 7.5 GHz at
 ss_cold and the peak collector-emitter voltage at 6.5 GHz at ff_cold (design note Inside the band). The row
 vce_peak_6g25_hot holds the peak collector-emitter voltage near the lower band edge at ff, 85 C and 0.5 nH of feed
-(design note Peak collector-emitter voltage at the lower band edge).
+(design note Peak collector-emitter voltage at the lower band edge). The row vce_peak_6g1_tight, the same voltage at
+6.1 GHz at ff_cold with no feed, solved at trtol 0.1, is not met: 3.5655 V against at most 3.5 (design note Output
+step near the lower band edge at ff_cold).
 
 The driver is an emitter-coupled npn13G2 pair on a tail current source, under a cascode. At the +5 dBm drive the
 pair is fully switched, so the differential current that it passes on is its tail current. The tail is a
@@ -85,6 +87,7 @@ From `make signoff`, at the corners that each row names. The output stage and th
 | Output power at 7.5 GHz, +5 dBm drive, high range | extracted | at least 14 | 14.405 | dBm | ss_cold f0=7500000000.0 | 14.405 | 14.405 | met |
 | Peak collector-emitter voltage of every output HBT at 6.5 GHz, +5 dBm drive, high range | extracted | at most 3.5 | 3.1057 | V | ff_cold f0=6500000000.0 | 3.1057 | 3.1057 | met |
 | Peak collector-emitter voltage of every output HBT at 6.25 GHz, 85 C, 0.5 nH of supply feed, +5 dBm drive, high range | extracted | at most 3.5 | 3.3705 | V | ff_cold f0=6250000000.0 lfeed=5e-10 temp=85 | 3.3705 | 3.3705 | met |
+| Peak collector-emitter voltage of every output HBT at 6.1 GHz, no supply feed inductance, +5 dBm drive, high range, at a tight step tolerance | extracted | at most 3.5 | 3.5655 | V | ff_cold f0=6100000000.0 lfeed=0 | 3.5655 | 3.5655 | missed |
 | Peak collector-emitter voltage of every output HBT with no supply feed inductance, +5 dBm drive, high range | extracted | at most 3.5 | 2.8309 | V | ff_cold lfeed=0 | 2.8309 | 2.8309 | met |
 | Peak collector-emitter voltage of every output HBT with 0.5 nH of supply feed, +5 dBm drive, high range | extracted | at most 3.5 | 2.8053 | V | ff_cold lfeed=5e-10 | 2.8053 | 2.8053 | met |
 | High range over low range output power at the +5 dBm drive | extracted | at least 4 | 5.6946 | dB | ff_cold | 5.6946 | 5.6946 | met |
@@ -223,9 +226,11 @@ whole run, the start included. What still moves after a burst start is the HBTs'
 in the kit's model is about 5.5 ns.
 
 The datasheet, doc/datasheet.rst, describes the bias, the supply and the behavioural model. What is not met stands in
-signoff/pending, each item with its reason and the design note that records the attempts at it: the stability case
-that `make crossings` found at one crossing, the missed stretch rows of the small-signal bandwidth and the CPU
-budget of a driven transient, which the slowest runs miss in some sign-offs.
+signoff/pending, each item with its reason and the design note that records the attempts at it: the peak
+collector-emitter voltage at 6.1 GHz at ff_cold (vce_peak_6g1_tight), the stability case that `make crossings`
+found at one crossing, the missed stretch rows of the small-signal bandwidth and the CPU budget of a driven
+transient, which the slowest runs miss in some sign-offs. With vce_peak_6g1_tight missed, the sign-off of pa.toml
+ends in SIGNOFF OPEN.
 
 ## Layout
 
