@@ -1,5 +1,5 @@
 Output step near the lower band edge at ff_cold
-==============================================
+===============================================
 
 At ff_cold (2.1 V, -40 C) with no supply feed inductance, the peak collector-emitter voltage at 6.1 GHz is
 3.5655 V against 3.5 V when the transient is solved at trtol 0.1 (``signoff sim signoff/pa.toml lsig_hi_tight
