@@ -6,6 +6,7 @@ PA at 6.1 GHz and +5 dBm drive, high range, solved at a tight truncation-error t
 * options, so it sets trtol for this deck alone
 .option trtol=0.1
 .include lsig.inc
-* the step and its first overshoot fall within 3 ns of the burst's start
+* at trtol 0.1 the step and its first overshoot fall within 3 ns of the burst's start; at 0.05 and 0.033 it
+* does not come within 25 ns (design note Output step near the lower band edge at ff_cold)
 .param tstop=8n
 .end
