@@ -62,7 +62,8 @@ So vco has to hold both its mean, against about 5 mA drawn out of it, and its di
 Attempts
 --------
 
-Each on a copy of the extracted netlists, at the row's point and tolerance (6.1 GHz, trtol 0.1, 8 ns):
+Each on a copy of the extracted netlists, at the row's point and tolerance (6.1 GHz, trtol 0.1, 8 ns), unless
+named:
 
 1. A stiffer shunt: the feed from 202 to 120 ohm gave 3.5109 V, with vco 45 mV higher before the burst. At tt
    the feed's 0.61 V drop would then pass about 2 mA more, about 4 mW (worked from the operating point, not
@@ -76,7 +77,15 @@ Each on a copy of the extracted netlists, at the row's point and tolerance (6.1 
    little current, and vco fell to 1.29 V as before. An hv PMOS from vcc to vco with its gate on the
    multiplier's base, 4 and 12 um wide, with the feed at 300 ohm, gave 3.5864 and 3.5862 V, with vco at 1.27 V.
 
-Outside the three, the cascode base resistors halved (2 and 3 ohm) gave 3.4656 V in an 8 ns run that ended
+4. A regulated source into vco: an hv PMOS pass device from vcc to vco, 400 to 600 um wide, whose gate a second
+   npn pulls down as a small copy of the shunt (on the multiplier's base and emitter, into 3 to 5k from vcc) loses
+   its current. With 0.5 to 1k under the second npn's emitter and 1.5 to 2k from the gate to vcc, vco recovered to
+   1.41 to 1.46 V 3 ns into the burst and the last cycles peaked at 3.14 to 3.23 V, but the step's first cycles
+   still gave 3.5953 and 3.5928 V, since the loop took about 1 ns to answer. With a 10 to 20 ns pole at the gate
+   (2 pF across 5 and 10k), 3.5764 and 3.5709 V; with 3k at the gate and 0.1 pF across it the solver stopped at 1
+   ns.
+
+Outside these, the cascode base resistors halved (2 and 3 ohm) gave 3.4656 V in an 8 ns run that ended
 inside the step, at 6 ns; 2 ohm let the array ring near 33 GHz (design note Cascode base ringing near 33 GHz at
 ff_cold).
 
@@ -85,6 +94,7 @@ What a mend needs
 
 A vco reference that sources current: a PMOS pass device from vcc with a loop that holds vco, since vcc stands
 only 0.5 to 0.7 V above vco and leaves no room for an npn or NMOS follower, and the kit's pnpMPA has a beta near
-1. Such a loop adds at least two MOS devices to the bias block, each about a tenth more cost on every Newton
-iteration (design note Transient step control), against the largest transient's 44.2 s, and a loop to show
-stable. It is not built, and the row stands in signoff/pending with 3.5655 V.
+1. Attempt 4 shows that such a loop holds the settled cycles, and that it has to answer within a fraction of a
+nanosecond, or be backed by charge on vco that does not return through the dret strap, to hold the step's first
+cycles. It adds a loop to show stable at every corner and devices to the drawn bias block. It is not built, and
+the row stands in signoff/pending with 3.5655 V.
