@@ -15,10 +15,10 @@ rerun as plain ngspice with only the named settings changed (peak collector-emit
 ============  =======  =====  =================================================================================
 f0 (GHz)      trtol    ns     Peak (V), and what the output did
 ============  =======  =====  =================================================================================
-6.1           30       25     3.4669, steps up at about 2 ns
-6.1           1        25     3.5443, steps up at about 2 ns, 19.70 dBm
+6.1           30       25     3.4669, 19.38 dBm, the upper state
+6.1           1        25     3.5443, 19.70 dBm, the upper state
 6.1           0.3      25     3.5566, steps up at 2 ns, 19.71 dBm
-6.1           0.1      25     3.5655, steps up at 2.6 ns, 19.62 dBm
+6.1           0.1      25     3.5655, steps up at 2.6 ns (as in the 8 ns run), 19.62 dBm
 6.1           0.05     25     3.4713, creeps up to 19.07 dBm and has not settled (+0.11 dB over the last 16.5 ns)
 6.1           0.033    25     3.3794, creeps up to 18.63 dBm and has not settled (+0.21 dB)
 6.06          0.3      30     3.5861, steps up at 15 ns
