@@ -124,9 +124,11 @@ def hbt(x, oy, nx, c, b, e, below, above, e_up=False, vias=1):
         cut("Via1", xc - span + k * 0.41, cy)
         cut("Via1", xc - span + k * 0.41, oy - 1.14)
     box("Metal2", xc - span - 0.15, cy - 0.12, xc + span + 0.15, cy + 0.12)
-    box("Metal2", xc - span - 0.15, oy - 1.26, xc + span + 0.15, oy - 1.02)
+    # the base bar stops 0.245 um short of the PCell's Metal2 emitter strap: with three vias it is wider than
+    # 0.39 um and runs 1.12 um beside the strap, so M2.e asks 0.24 um
+    box("Metal2", xc - span - 0.15, oy - 1.26, xc + span + 0.15, oy - 1.03)
     stub(c, xc, cy + 0.03, above, 0.3 + 2 * span)
-    stub(b, xc, oy - 1.17, below, 0.3 + 2 * span)
+    stub(b, xc, oy - 1.18, below, 0.3 + 2 * span)
 
     # emitter plate out on the west side
     box("Metal2", ox - 1.75, oy - 0.3, ox - 0.9, oy + 0.3)
