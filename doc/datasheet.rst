@@ -9,7 +9,7 @@ the band's interior where it comes closest: the output power at 7.5 GHz at ss_co
 voltage at 6.5 GHz at ff_cold (design note Inside the band). The row vce_peak_6g25_hot holds the peak
 collector-emitter voltage near the lower band edge at ff, 85 C and 0.5 nH of feed (design note Peak
 collector-emitter voltage at the lower band edge). The row vce_peak_6g1_tight, the same voltage at 6.1 GHz at
-ff_cold with no feed, solved at trtol 0.1, is not met: 3.5655 V against at most 3.5 (design note Output step near
+ff_cold with no feed, solved at trtol 0.1, is not met: 3.5636 V against at most 3.5 (design note Output step near
 the lower band edge at ff_cold).
 
 The driver is an emitter-coupled npn13G2 pair on a tail current source, under a cascode with damped, decoupled
@@ -400,7 +400,7 @@ Area and wiring
 Cell       Size (um)    Area (um2)   Wiring (fF)
 =========  ===========  ===========  ===========
 pa_output  256 x 221    56,576       1,385
-pa_bias    141 x 137    19,323       999
+pa_bias    141 x 138    19,421       1,064
 =========  ===========  ===========  ===========
 
 Area and wiring capacitance are from the lvs and pex checks of signoff/pa_output.toml and signoff/pa_bias.toml
@@ -451,10 +451,10 @@ From ``make signoff``, at the corners that each row names. The output stage and 
    * - Psat at 9 GHz, +5 dBm drive, low range
      - extracted
      - at least 8
-     - 9.2367
+     - 9.2366
      - dBm
      - ss_cold
-     - 9.2367
+     - 9.2366
      - 13.392
      - met
    * - PAE at 9 GHz, +5 dBm drive, high range
@@ -464,7 +464,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - %
      - ss_cold
      - 26.395
-     - 33.128
+     - 33.127
      - met
    * - Stability mu above 1, 0.1 to 30 GHz, differential input, high range
      - extracted
@@ -505,11 +505,11 @@ From ``make signoff``, at the corners that each row names. The output stage and 
    * - Peak collector-emitter voltage of every output HBT, +5 dBm drive, high range
      - extracted
      - at most 3.5
-     - 2.8014
+     - 2.8017
      - V
      - ff_cold
-     - 2.3076
-     - 2.8014
+     - 2.3089
+     - 2.8017
      - met
    * - Peak collector-emitter voltage of every output HBT, +5 dBm drive, low range
      - extracted
@@ -523,11 +523,11 @@ From ``make signoff``, at the corners that each row names. The output stage and 
    * - Peak collector-emitter voltage of every output HBT with mismatch, +5 dBm drive, high range
      - extracted
      - at most 3.5
-     - 2.7399
+     - 2.7402
      - V
      - tt sample 1
      - 2.5798
-     - 2.7399
+     - 2.7402
      - met
    * - DC power at 9 GHz, +5 dBm drive, high range
      - extracted
@@ -559,11 +559,11 @@ From ``make signoff``, at the corners that each row names. The output stage and 
    * - Behavioural model against the transistors, output power at the +5 dBm drive
      - model, fitted to extracted
      - at most 0.5
-     - 0.0298
+     - 0.03
      - dB
      - tt
-     - 0.0125
-     - 0.0298
+     - 0.0129
+     - 0.03
      - met
    * - Input reflection to 100 ohms differential, 6 to 12 GHz
      - extracted
@@ -625,7 +625,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - -34.87
      - dB
      - ss_hot
-     - -44.29
+     - -44.27
      - -34.87
      - met
    * - Ring-down after current kicks into the centre taps, collectors and cascode bases, low range
@@ -658,11 +658,11 @@ From ``make signoff``, at the corners that each row names. The output stage and 
    * - Collector common mode over differential at 9 GHz, driven, high range
      - extracted
      - at most 0.05
-     - 0.0057
+     - 0.0058
      - 
      - ff_cold
      - 0.0046
-     - 0.0057
+     - 0.0058
      - met
    * - Largest excursion of the vco and vcd one-cycle mean under the +5 dBm drive, high range
      - extracted
@@ -670,26 +670,26 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - 16.454
      - mV
      - ss_hot
-     - 8.7842
+     - 8.7844
      - 16.454
      - met
    * - Peak collector-base voltage of every output HBT (the kit's vbc_max), +5 dBm drive, high range
      - extracted
      - at most 5.1
-     - 2.2258
+     - 2.2252
      - V
      - ff_cold
-     - 1.5253
-     - 2.2258
+     - 1.5245
+     - 2.2252
      - met
    * - Peak collector-base voltage of every output HBT (the kit's vbc_max), +5 dBm drive, low range
      - extracted
      - at most 5.1
-     - 1.5303
+     - 1.5304
      - V
      - ff_cold
      - 1.1168
-     - 1.5303
+     - 1.5304
      - met
    * - Driver stack headroom, the saturation edge at the bench temperature less the largest forward base-collector voltage of tail, pair and cascode, settled
      - extracted
@@ -698,7 +698,7 @@ From ``make signoff``, at the corners that each row names. The output stage and 
      - V
      - ss_hot
      - 0.1192
-     - 0.2155
+     - 0.2154
      - met
    * - Output power at 6 GHz, +5 dBm drive, high range
      - extracted
@@ -712,11 +712,11 @@ From ``make signoff``, at the corners that each row names. The output stage and 
    * - Output power at 12 GHz, +5 dBm drive, high range
      - extracted
      - at least 14
-     - 15.984
+     - 15.983
      - dBm
      - ss_cold f0=12000000000.0
-     - 15.984
-     - 15.984
+     - 15.983
+     - 15.983
      - met
    * - Peak collector-emitter voltage of every output HBT at 6 GHz, +5 dBm drive, high range
      - extracted
@@ -730,11 +730,11 @@ From ``make signoff``, at the corners that each row names. The output stage and 
    * - Peak collector-emitter voltage of every output HBT at 12 GHz, +5 dBm drive, high range
      - extracted
      - at most 3.5
-     - 2.7422
+     - 2.7436
      - V
      - ff_cold f0=12000000000.0
-     - 2.7422
-     - 2.7422
+     - 2.7436
+     - 2.7436
      - met
    * - Output power at 7.5 GHz, +5 dBm drive, high range
      - extracted
@@ -766,38 +766,38 @@ From ``make signoff``, at the corners that each row names. The output stage and 
    * - Peak collector-emitter voltage of every output HBT at 6.1 GHz, no supply feed inductance, +5 dBm drive, high range, at a tight step tolerance
      - extracted
      - at most 3.5
-     - 3.5655
+     - 3.5636
      - V
      - ff_cold f0=6100000000.0 lfeed=0
-     - 3.5655
-     - 3.5655
+     - 3.5636
+     - 3.5636
      - missed
    * - Peak collector-emitter voltage of every output HBT with no supply feed inductance, +5 dBm drive, high range
      - extracted
      - at most 3.5
-     - 2.8309
+     - 2.8313
      - V
      - ff_cold lfeed=0
-     - 2.8309
-     - 2.8309
+     - 2.8313
+     - 2.8313
      - met
    * - Peak collector-emitter voltage of every output HBT with 0.5 nH of supply feed, +5 dBm drive, high range
      - extracted
      - at most 3.5
-     - 2.8053
+     - 2.8054
      - V
      - ff_cold lfeed=5e-10
-     - 2.8053
-     - 2.8053
+     - 2.8054
+     - 2.8054
      - met
    * - High range over low range output power at the +5 dBm drive
      - extracted
      - at least 4
-     - 5.6946
+     - 5.6947
      - dB
      - ff_cold
-     - 5.6946
-     - 5.6946
+     - 5.6947
+     - 5.6947
      - met
    * - Low-range DC power over high-range DC power at the +5 dBm drive
      - extracted
@@ -811,20 +811,20 @@ From ``make signoff``, at the corners that each row names. The output stage and 
    * - Output power after enable by iref with the drive present, 9 GHz, high range
      - extracted
      - at least 14
-     - 16.287
+     - 16.288
      - dBm
      - ss_cold tstop=5e-08
-     - 16.287
-     - 16.287
+     - 16.288
+     - 16.288
      - met
    * - Peak collector-emitter voltage of every output HBT through enable by iref with the drive present
      - extracted
      - at most 3.5
-     - 2.9446
+     - 2.9451
      - V
      - ff_cold tstop=4.5e-08
-     - 2.9446
-     - 2.9446
+     - 2.9451
+     - 2.9451
      - met
    * - Peak collector-emitter voltage of every output HBT through enable by iref from an open pin with the drive present, 6 GHz, 85 C
      - extracted
@@ -865,10 +865,10 @@ From ``make signoff``, at the corners that each row names. The output stage and 
    * - Least phase margin of the bias loops, both ranges
      - extracted
      - at least 45
-     - 56.32
+     - 56.33
      - deg
      - ff_cold
-     - 56.32
+     - 56.33
      - 72.95
      - met
 
@@ -888,10 +888,10 @@ Driven benches, each run of the same sign-off from its post (corner, then the fr
      - Settled
    * - lsig_hi
      - tt
-     - 18.1503
-     - 31.2735
-     - 198.7489
-     - 2.6293
+     - 18.1505
+     - 31.2744
+     - 198.7506
+     - 2.6298
      - yes
    * - lsig_hi
      - ss_hot
@@ -904,71 +904,71 @@ Driven benches, each run of the same sign-off from its post (corner, then the fr
      - ss_cold
      - 16.2742
      - 26.3945
-     - 148.6782
-     - 2.3076
+     - 148.6774
+     - 2.3089
      - yes
    * - lsig_hi
      - ss_cold f0=12000000000.0
-     - 15.9836
+     - 15.9835
      - 22.6621
-     - 161.0530
+     - 161.0527
      - 2.3433
      - yes
    * - lsig_hi
      - ss_cold f0=7500000000.0
-     - 14.4050
-     - 18.8084
-     - 129.7924
+     - 14.4049
+     - 18.8079
+     - 129.7911
      - 2.1269
      - yes
    * - lsig_hi
      - ff_cold
      - 19.0857
-     - 33.1277
-     - 235.0123
-     - 2.8014
+     - 33.1270
+     - 235.0176
+     - 2.8017
      - yes
    * - lsig_hi
      - ff_cold f0=12000000000.0
-     - 18.5495
-     - 23.7416
-     - 288.2831
-     - 2.7422
+     - 18.5496
+     - 23.7428
+     - 288.2813
+     - 2.7436
      - yes
    * - lsig_hi
      - ff_cold f0=6000000000.0 tstop=3.5e-08
-     - 16.0243
-     - 15.9343
+     - 16.0244
+     - 15.9347
      - 231.3976
      - 3.0597
      - yes
    * - lsig_hi
      - ff_cold f0=6250000000.0 lfeed=5e-10 temp=85
-     - 19.6027
-     - 31.7168
-     - 277.7550
+     - 19.6025
+     - 31.7148
+     - 277.7587
      - 3.3705
      - yes
    * - lsig_hi
      - ff_cold f0=6500000000.0
-     - 19.4705
-     - 35.3361
-     - 241.5627
+     - 19.4690
+     - 35.3491
+     - 241.3898
      - 3.1057
      - yes
    * - lsig_hi
      - ff_cold lfeed=0
-     - 19.0855
-     - 33.1408
-     - 234.9079
-     - 2.8309
+     - 19.0854
+     - 33.1415
+     - 234.8981
+     - 2.8313
      - yes
    * - lsig_hi
      - ff_cold lfeed=5e-10
-     - 19.0859
-     - 33.1289
-     - 235.0113
-     - 2.8053
+     - 19.0858
+     - 33.1275
+     - 235.0174
+     - 2.8054
      - yes
    * - lsig_lo
      - tt
@@ -979,73 +979,73 @@ Driven benches, each run of the same sign-off from its post (corner, then the fr
      - yes
    * - lsig_lo
      - ss_hot
-     - 9.8724
+     - 9.8723
      - 7.4530
-     - 87.8579
+     - 87.8580
      - 1.8154
      - yes
    * - lsig_lo
      - ss_cold
-     - 9.2367
+     - 9.2366
      - 6.8061
-     - 76.7822
+     - 76.7820
      - 1.8216
      - yes
    * - lsig_lo
      - ff_cold
-     - 13.3915
-     - 15.1783
-     - 123.0196
+     - 13.3916
+     - 15.1786
+     - 123.0220
      - 2.3076
      - yes
    * - powerup
      - tt
-     - 18.1520
-     - 31.2790
-     - 198.7959
-     - 2.6326
+     - 18.1525
+     - 31.2827
+     - 198.7958
+     - 2.6320
      - yes
    * - powerup
      - ss_hot
      - 16.8366
      - 26.7717
      - 168.4818
-     - 2.3503
+     - 2.3510
      - yes
    * - powerup
      - ss_cold
      - 16.2757
      - 26.3996
-     - 148.7055
-     - 2.3080
+     - 148.7061
+     - 2.3064
      - yes
    * - powerup
      - ff_cold
-     - 19.0866
-     - 33.1254
-     - 235.0765
-     - 2.8041
+     - 19.0870
+     - 33.1298
+     - 235.0672
+     - 2.8031
      - yes
    * - enable
      - ss_cold tstop=5e-08
-     - 16.2874
-     - 26.4426
-     - 148.8969
+     - 16.2876
+     - 26.4431
+     - 148.8994
      - 2.2905
      - yes
    * - enable
      - ff_cold f0=6000000000.0 rsink=1000000000.0 temp=85 tstop=5e-08
-     - 16.4857
-     - 17.8520
-     - 231.6786
+     - 16.4858
+     - 17.8524
+     - 231.6795
      - 3.0260
      - yes
    * - enable
      - ff_cold tstop=4.5e-08
-     - 19.0901
-     - 33.1064
-     - 235.4096
-     - 2.9446
+     - 19.0904
+     - 33.1085
+     - 235.4097
+     - 2.9451
      - yes
 
 
@@ -1073,7 +1073,7 @@ Model bench of the same sign-off at each corner: the transistors' and the model'
      - 19.73
      - 14.46
      - 18.53
-     - -10.07
+     - -10.08
      - 1.53
      - 3.96
      - -32.76
@@ -1098,7 +1098,7 @@ Model bench of the same sign-off at each corner: the transistors' and the model'
      - 3.36
      - 2.49
      - 6.49
-     - -28.43
+     - -28.44
    * - ff_cold
      - 19.09
      - 19.10
@@ -1106,7 +1106,7 @@ Model bench of the same sign-off at each corner: the transistors' and the model'
      - 22.68
      - 17.56
      - 19.11
-     - -38.26
+     - -38.27
      - 1.77
      - 4.41
      - -31.77

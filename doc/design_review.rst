@@ -338,7 +338,7 @@ Found during design
        lower band edge).
      - ``vce_peak_6g25_hot``
    * - 32
-     - Peak Vce 3.5655 V at ff_cold, 6.1 GHz, no feed, solved at trtol 0.1; trtol 30 read 3.4669 V.
+     - Peak Vce 3.5636 V at ff_cold, 6.1 GHz, no feed, solved at trtol 0.1; trtol 30 reads 3.4667 V.
      - medium
      - None yet: vco's shunt cannot source the saturated cascodes' base current; three attempts failed (design
        note Output step near the lower band edge at ff_cold).

@@ -2,15 +2,19 @@ Output step near the lower band edge at ff_cold
 ===============================================
 
 At ff_cold (2.1 V, -40 C) with no supply feed inductance, the peak collector-emitter voltage at 6.1 GHz is
-3.5655 V against 3.5 V when the transient is solved at trtol 0.1 (``signoff sim signoff/pa.toml lsig_hi_tight
---corner ff_cold``, extracted output stage and bias). lsig_hi, at the sign-off's trtol 30, reads 3.4669 V at the
-same point. The row vce_peak_6g1_tight holds it, and it is not met.
+3.5636 V against 3.5 V when the transient is solved at trtol 0.1 (``signoff sim signoff/pa.toml lsig_hi_tight
+--corner ff_cold``, extracted output stage and bias). The output steps up about 2.3 ns into the burst and peaks at
+2.9 ns. lsig_hi, at the sign-off's trtol 30, reads 3.4667 V and 19.39 dBm at the same point (``signoff sim
+signoff/pa.toml lsig_hi --corner ff_cold --at f0=6.1e9 --at lfeed=0``). The row vce_peak_6g1_tight holds
+it, and it is not met.
 
 What the runs show
 ------------------
 
 Scratch runs of the lsig_hi deck of ``signoff sim`` at ff_cold with no feed, extracted output stage and bias,
-rerun as plain ngspice with only the named settings changed (peak collector-emitter voltage over the whole run):
+rerun as plain ngspice with only the named settings changed (peak collector-emitter voltage over the whole run).
+They, the diagnosis runs and the attempts below ran on a drawing of the bias block whose base bars ended 0.01 um
+nearer the emitter straps (design note DRC of the drawn bias block), on which the row's run read 3.5655 V:
 
 ============  =======  =====  =================================================================================
 f0 (GHz)      trtol    ns     Peak (V), and what the output did
@@ -31,8 +35,14 @@ stay near 0.45 V and the output is about 17.6 dBm. In the upper one, about 19.7 
 0.2 V. From 6.15 GHz up the upper state is the one that the burst settles in. At 6.06 to 6.1 GHz the output
 creeps up in the lower state, and the tolerance decides when it steps: early at trtol 0.1 and looser, not within
 25 ns at 0.05 and 0.033. The peak is largest in the step's first cycles. No tolerance from 0.3 down to 0.033
-gives the same state at 6.1 GHz, so the row's bench uses 0.1. The runs there take 80 s for 8 ns, and 0.033 takes
-224 s.
+gives the same state at 6.1 GHz, so the row's bench uses 0.1. Its 8 ns run takes 126 s of analysis alone in
+``signoff sim`` on the present drawing, and 0.033 took 224 s.
+
+The bench moves the bias sink's pwl corner (ton, where the fixture switches iref, flat in this deck) past the run's
+end. At trtol 0.1 on the present drawing, a restart at that breakpoint, 1 ns into the run, stops the solver at the
+multiplier's saturated switch (q_sw) with a time step of 2.5e-24 s. The stops at 1 ns in attempts 1 and 2 below
+fall at the same breakpoint. On the earlier drawing the deck without the breakpoint read 3.5763 V, against 3.5655 V
+with it: like the tolerance, the step history moves the figure by about 10 mV.
 
 Cause
 -----
@@ -97,4 +107,4 @@ only 0.5 to 0.7 V above vco and leaves no room for an npn or NMOS follower, and 
 1. Attempt 4 shows that such a loop holds the settled cycles, and that it has to answer within a fraction of a
 nanosecond, or be backed by charge on vco that does not return through the dret strap, to hold the step's first
 cycles. It adds a loop to show stable at every corner and devices to the drawn bias block. It is not built, and
-the row stands in signoff/pending with 3.5655 V.
+the row stands in signoff/pending with 3.5636 V.

@@ -170,9 +170,11 @@ Near the lower band edge
 At ff_cold from about 6.05 GHz up the amplifier has two driven states, and the saturated junctions' charge moves
 within a small part of each cycle (design note Output step near the lower band edge at ff_cold). There the
 tolerance moves the figures well beyond the bound above. lsig_hi at 6.1 GHz with no feed, as plain ngspice with
-only trtol changed (extracted output stage and bias, 25 ns): 3.4669 V and 19.38 dBm at trtol 30, 3.5443 V and
-19.70 dBm at 1, 3.5566 V and 19.71 dBm at 0.3, 3.5655 V and 19.62 dBm at 0.1. At 0.05 and 0.033 the output had not
-stepped up within 25 ns, and the peaks read 3.4713 and 3.3794 V. The same runs took 29, 104, 143, 234, 659 and 948
-s of CPU, two to six runs at once on the 8-core machine. The bench lsig_hi_tight sets trtol 0.1 in its deck and
-runs 8 ns, about 80 s. Its figure is not converged in the tolerance, since no tolerance from 0.3 to 0.033 gives
-the same state at that point.
+only trtol changed (extracted output stage and bias, 25 ns, on a drawing of the bias block whose base bars ended
+0.01 um nearer the emitter straps, design note DRC of the drawn bias block): 3.4669 V and 19.38 dBm at trtol 30,
+3.5443 V and 19.70 dBm at 1, 3.5566 V and 19.71 dBm at 0.3, 3.5655 V and 19.62 dBm at 0.1. At 0.05 and 0.033 the
+output had not stepped up within 25 ns, and the peaks read 3.4713 and 3.3794 V. The same runs took 29, 104, 143,
+234, 659 and 948 s of CPU, two to six runs at once on the 8-core machine. The bench lsig_hi_tight sets trtol 0.1
+in its deck and runs 8 ns, 126 s of analysis alone in ``signoff sim`` at ff_cold on the present drawing. Its
+figure is not converged in the tolerance, since no tolerance from 0.3 to 0.033 gives the same state at that
+point.
